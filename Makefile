@@ -1,0 +1,48 @@
+# ------------------------------------------------------------------------------
+# Makefile
+# Hyatune builds, tables, benches and sign-off
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+DECKS   := benches/startup.sp
+
+.PHONY: main test pytest signoff probes probes-check tables oppoint constant-ibias plots clean
+
+# whole circuit at the typical corner: frequency range, supply power, output power
+main:
+	signoff sim signoff/hyatune.toml osc --corner tt
+
+# the project's tests: measurement code, then every sign-off configuration whole
+test: probes-check pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+# generated probe sections of the benches
+probes:
+	$(PYTHON) benches/probes.py $(DECKS)
+
+probes-check:
+	$(PYTHON) benches/probes.py --check $(DECKS)
+
+# sizing tables (longer than CI)
+tables:
+	@for corner in $(CORNERS); do \
+		$(PYTHON) sizing/ft_table.py --corner $$corner --nx 1 > /dev/null || exit 1; \
+	done
+	$(PYTHON) sizing/core_table.py --jobs 4 --doc doc/core_tables.rst
+
+# VCE and VBC of every npn13G2 at every corner
+oppoint:
+	$(PYTHON) sizing/oppoint.py
+
+clean:
+	rm -rf build

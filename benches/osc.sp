@@ -1,0 +1,39 @@
+* Hyatune steady oscillation from the operating point
+
+* ------------------------------------------------------------------------
+* osc.sp
+* Frequency, output power, phase and supply power
+* ------------------------------------------------------------------------
+
+.include $ROOT/cells/hyatune.sp
+
+* supply, bias and control
+vcc    vcc  0 {vdd}
+bibias 0 ibias i = 100u*(temper+273.15)/300.15
+vctl   ctl  0 {vctrl}
+rctl   ctl  vctrl 1k
+
+xdut   vcc 0 vctrl ibias outp outn hyatune
+
+* off-chip loads and pads
+rlp    outp vcc 50
+rln    outn vcc 50
+cpp    outp 0 20f
+cpn    outn 0 20f
+
+* 1 mV equivalent imbalance at one pair input, stepped on at t = 0
+iimb   vcc xdut.fop pulse(0 0 0 10p 10p 1 1)
+
+.save v(outp) v(outn) v(vcc) i(vcc)
+
+.control
+op
+let gm_follower = @q.xdut.xcore.xq5.qnpn13g2[gm]
+let imbalance = 1e-3 * gm_follower
+echo imbalance_ua = $&imbalance
+alter @iimb[pulse] = [ 0 $&imbalance 0 10p 10p 1 1 ]
+tran 0.25p 4n 0 0.5p
+wrdata osc.txt v(outp) v(outn) v(vcc) i(vcc)
+.endc
+
+.end

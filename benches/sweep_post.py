@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# sweep_post.py
+# Frequency at each control step of the sweep bench
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from hyatune import measure, readers  # noqa: E402
+
+STEP = 2.5e-9
+STEPS = 11
+WINDOW = 1.0e-9
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    time, (outp, outn, control) = readers.read_wrdata(folder / "sweep.txt", 3)
+    if time[-1] < STEPS * STEP * 0.999:
+        sys.exit(f"sweep: run ended at {time[-1]:.4g} s, before {STEPS * STEP:g} s")
+
+    freqs = []
+    for index in range(STEPS):
+        stop = (index + 1) * STEP
+        freq = measure.frequency(time, outp - outn, start=stop - WINDOW, stop=stop)
+        level = float(np.interp(stop - 0.5 * WINDOW, time, control))
+        freqs.append(freq)
+        print(f"freq_{index:02d}_ghz = {freq / 1e9:.4f}")
+        print(f"vctrl_{index:02d}_v = {level:.3f}")
+
+    rises = np.diff(freqs)
+    print(f"rise_min_mhz = {np.min(rises) / 1e6:.2f}")
+    print(f"range_ghz = {(freqs[-1] - freqs[0]) / 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.NoOscillation, measure.BadInput, FileNotFoundError) as error:
+        sys.exit(f"sweep: {error}")

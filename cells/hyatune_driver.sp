@@ -1,0 +1,27 @@
+* ------------------------------------------------------------------------
+* hyatune_driver.sp
+* Degenerated differential output driver, 50 Ohm loads
+* ------------------------------------------------------------------------
+
+.subckt hyatune_driver vcc gnd inp inn bdrv outp outn
+
+* switching pair
+xq1   outn inp  edp  gnd npn13G2 Nx=4     ; 2 mA per emitter at full switch, near peak fT
+xq2   outp inn  edn  gnd npn13G2 Nx=4
+xre1  edp  dtail gnd rsil w=4u l=1.6u     ; 5 Ohm, the most that keeps -10 dBm
+xre2  edn  dtail gnd rsil w=4u l=1.6u
+
+* on-chip back terminations
+xrl1  vcc  outp gnd rppd w=10u l=1.67u    ; 50 Ohm
+xrl2  vcc  outn gnd rppd w=10u l=1.67u
+
+* tail
+xqt   dtail bdrv et  gnd npn13G2 Nx=8     ; 8 mA, 1 mA per emitter
+xrt   et   gnd  gnd rppd w=10u l=1.67u    ; 50 Ohm, 0.4 V drop keeps VCE under 1.5 V at ff_hot
+
+* estimated wire loads
+xcw1  outp gnd cparasitic c=10f           ; wide output straps to the pads
+xcw2  outn gnd cparasitic c=10f
+xcw3  dtail gnd cparasitic c=3f
+
+.ends

@@ -1,0 +1,170 @@
+# ------------------------------------------------------------------------------
+# pnoise.py
+# Decks, runs and injection timing for the phase-noise bench
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# ngspice lines that make a run worthless
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|^\s*error:|simulation\(s\) aborted|"
+                     r"Timestep too small|singular matrix|no such vector|Unable to open|"
+                     r"^Too (few|many) parameters|could not find a valid modelname|unknown subckt", re.M)
+
+
+class SimulationFailed(RuntimeError):
+    """An ngspice run ended in an error or left an output missing."""
+
+
+class MeasurementFailed(RuntimeError):
+    """A run completed but the figure it was for could not be read from it."""
+
+
+# ------------------------------------------------------------------ corner
+@dataclasses.dataclass(frozen=True)
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: pathlib.Path
+    netlist: pathlib.Path
+    folder: pathlib.Path
+
+    @property
+    def kelvin(self):
+        return self.temp + 273.15
+
+
+def corner_from_environment():
+    """The corner that signoff passes to a command bench, from SIGNOFF_* variables."""
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                                 "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    if missing:
+        raise SimulationFailed(f"not run by signoff: {', '.join(missing)} unset")
+    corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
+                    float(os.environ["SIGNOFF_TEMP"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
+                    pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+                    pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve())
+    for path in (corner.header, corner.netlist):
+        if not path.is_file():
+            raise SimulationFailed(f"{path} is missing")
+    return corner
+
+
+# ------------------------------------------------------------------ decks
+def circuit(corner, title, vctrl, imbalance):
+    """The whole oscillator at one control voltage, with its bench loads and the stepped imbalance."""
+    return f"""* {title}
+.include "{corner.header}"
+.include "{corner.netlist}"
+.include "{ROOT / 'cells' / 'hyatune.sp'}"
+.options method=gear reltol=1e-4
+.param vctrl={vctrl:.6f}
+
+* supply, control and bias
+vcc    vcc    0      {{vdd}}
+vctl   vsource 0     {{vctrl}}
+rctl   vsource vctrl 1k
+bibias 0      ibias  i = 100u*(temper+273.15)/300.15
+
+* oscillator and its pads
+xdut   vcc 0 vctrl ibias outp outn hyatune
+rop    outp   vcc    50
+ron    outn   vcc    50
+cop    outp   0      20f
+con    outn   0      20f
+
+* imbalance, 1 mV at the pair input, stepped on at t = 0
+iimb   0      xdut.fop pwl(0 0 10p {imbalance:.6g})
+"""
+
+
+def control(*lines):
+    return "\n".join([".control", "set num_threads=1", *lines, ".endc", ".end", ""])
+
+
+# ------------------------------------------------------------------ runs
+def run(deck, folder, outputs=()):
+    """Run one deck in batch mode in its own folder; return the log, or raise on any error."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdin=subprocess.DEVNULL,
+                              capture_output=True, text=True, timeout=1200)
+    except subprocess.TimeoutExpired:
+        raise SimulationFailed(f"ngspice timed out in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    if done.returncode != 0:
+        raise SimulationFailed(f"ngspice exited with {done.returncode} in {folder}")
+    if match := FAILURE.search(log):
+        raise SimulationFailed(f"ngspice reported '{match.group(0).strip()}' in {folder}/run.log")
+    for name in outputs:
+        if not (folder / name).is_file() or (folder / name).stat().st_size == 0:
+            raise SimulationFailed(f"{folder / name} was not written")
+    return log
+
+
+def printed(log, names):
+    """Values of 'name = number' lines that a deck printed; every name must be there and finite."""
+    found = {}
+    for match in re.finditer(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+        found[match.group(1).lower()] = match.group(2)
+    values = {}
+    for name in names:
+        try:
+            values[name] = float(found[name.lower()])
+        except (KeyError, ValueError):
+            raise MeasurementFailed(f"the deck printed no number for {name}") from None
+        if not math.isfinite(values[name]):
+            raise MeasurementFailed(f"{name} is not finite")
+    return values
+
+
+def table(path, columns):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = pathlib.Path(path)
+    try:
+        lines = path.read_text().strip().split("\n")
+        data = np.loadtxt(lines[1:], ndmin=2)
+    except (OSError, ValueError, IndexError) as error:
+        raise MeasurementFailed(f"{path} can't be read: {error}") from None
+    if data.shape[1] != columns or data.shape[0] < 10 or not np.all(np.isfinite(data)):
+        raise MeasurementFailed(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns, expected {columns}")
+    return data.T
+
+
+# ------------------------------------------------------------------ netlists
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str
+    nodes: tuple
+    model: str
+
+
+def subcircuit(text, name):
+    """Ports and instances of one .subckt in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$([\s\S]*?)^\.ends", text)
+    if not match:
+        raise MeasurementFailed(f"the netlist holds no subcircuit {name}")
+    ports = tuple(word.lower() for word in match.group(1).split() if "=" not in word)
+    instances = []
+    for line in match.group(2).split("\n"):
+        line = re.split(r"\s;|\s\$\s", line)[0].strip()
+        if not line or line[0] not in "xX":
+            continue
+        words = [word.lower() for word in line.split() if "=" not in word]
+        instances.append(Instance(words[0], tuple(words[1:-1]), words[-1]))
+    return ports, instances

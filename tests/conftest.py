@@ -1,0 +1,11 @@
+# ------------------------------------------------------------------------------
+# conftest.py
+# Puts the project root on the import path
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
