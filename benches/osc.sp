@@ -30,7 +30,8 @@ iimb   vcc xdut.fop pulse(0 0 0 10p 10p 1 1)
 op
 let gm_follower = @q.xdut.xcore.xq5.qnpn13g2[gm]
 let imbalance = 1e-3 * gm_follower
-echo imbalance_ua = $&imbalance
+let imbalance_ua = 1e6 * imbalance
+echo imbalance_ua = $&imbalance_ua
 alter @iimb[pulse] = [ 0 $&imbalance 0 10p 10p 1 1 ]
 tran 0.25p 4n 0 0.5p
 wrdata osc.txt v(outp) v(outn) v(vcc) i(vcc)

@@ -33,10 +33,18 @@ def main():
         t90 = STOP + 1e-9
     print(f"t90_ns = {t90 * 1e9:.4f}")
 
-    # vcas settles when it stays within 10 mV of its final drop below the supply
-    drop = supply - vcas
-    outside = np.abs(drop - drop[-1]) > SETTLE_V
-    settle = time[np.where(outside)[0][-1] + 1] if outside.any() else time[0]
+    # vcas settles when its drop below the supply, averaged over one period of the
+    # final frequency, stays within 10 mV of its final value
+    try:
+        period = 1.0 / measure.frequency(time, outp - outn, start=STOP - FINAL)
+    except measure.NoOscillation:
+        print("startup: no vcas settling time without a steady oscillation")
+        return
+    grid = np.arange(time[0], time[-1], period / 64)
+    drop = np.interp(grid, time, supply - vcas)
+    mean = np.convolve(drop, np.ones(64) / 64, mode="valid")
+    outside = np.abs(mean - mean[-1]) > SETTLE_V
+    settle = grid[np.where(outside)[0][-1] + 64] if outside.any() else grid[0]
     print(f"vcas_settle_ns = {settle * 1e9:.4f}")
 
 

@@ -22,8 +22,8 @@ xrl1  vcc  colp gnd rppd w=4u l=1.75u     ; 130 Ohm, 0.55 V swing at a 4.2 mA ta
 xrl2  vcc  coln gnd rppd w=4u l=1.75u
 
 * follower base resistors
-xrb1  colp bfp  gnd rppd w=1u l=5.95u     ; 1.6 kOhm, follower output looks inductive
-xrb2  coln bfn  gnd rppd w=1u l=5.95u
+xrb1  colp bfp  gnd rppd w=1u l=5.18u     ; 1.4 kOhm, follower output looks inductive
+xrb2  coln bfn  gnd rppd w=1u l=5.18u
 
 * followers
 xq5   vcc  bfp  fop   gnd npn13G2 Nx=3    ; fT moves with 0.35 to 2.5 mA

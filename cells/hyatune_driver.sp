@@ -6,7 +6,7 @@
 .subckt hyatune_driver vcc gnd inp inn bdrv outp outn
 
 * switching pair
-xq1   outn inp  edp  gnd npn13G2 Nx=4     ; 2 mA per emitter at full switch, near peak fT
+xq1   outn inp  edp  gnd npn13G2 Nx=4     ; 2.5 mA per emitter at full switch, at peak fT
 xq2   outp inn  edn  gnd npn13G2 Nx=4
 xre1  edp  dtail gnd rsil w=4u l=1.6u     ; 5 Ohm, the most that keeps -10 dBm
 xre2  edn  dtail gnd rsil w=4u l=1.6u
@@ -16,8 +16,8 @@ xrl1  vcc  outp gnd rppd w=10u l=1.67u    ; 50 Ohm
 xrl2  vcc  outn gnd rppd w=10u l=1.67u
 
 * tail
-xqt   dtail bdrv et  gnd npn13G2 Nx=8     ; 8 mA, 1 mA per emitter
-xrt   et   gnd  gnd rppd w=10u l=1.67u    ; 50 Ohm, 0.4 V drop keeps VCE under 1.5 V at ff_hot
+xqt   dtail bdrv et  gnd npn13G2 Nx=10    ; 10 mA, 2 dB over the -10 dBm row at ss_hot
+xrt   et   gnd  gnd rppd w=10u l=1.28u    ; 40 Ohm, 0.4 V drop keeps VCE under 1.5 V at ff_hot
 
 * estimated wire loads
 xcw1  outp gnd cparasitic c=10f           ; wide output straps to the pads

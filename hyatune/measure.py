@@ -27,6 +27,7 @@ MIN_CYCLES        = 4
 HYSTERESIS        = 0.1     # of the half swing, for counting rising crossings
 POINTS_PER_PERIOD = 256     # samples in each envelope window
 ENVELOPE_STEP     = 0.25    # envelope windows advance a quarter period
+HARMONICS         = 5       # harmonics fitted beside the slope of each window
 
 
 # ------------------------------------------------------------------ helpers
@@ -170,10 +171,13 @@ def phase_difference(time, a, b, freq, start=None, stop=None, min_swing=10e-3):
 
 # ------------------------------------------------------------------ start-up
 def envelope(time, value, freq):
-    """Amplitude in one-period windows a quarter period apart, fitted with offset and slope.
+    """Half the peak-to-peak swing in one-period windows a quarter period apart.
 
-    The slope term takes out a supply ramp inside a window, which a plain peak-to-peak
-    would read as swing. Returns the window centres and the amplitudes.
+    Each window's offset and slope are fitted together with its first five harmonics and
+    taken out before the peak-to-peak is read, so a supply ramp inside a window is not
+    read as swing. Peak-to-peak, not the fitted fundamental, is kept because a clipped
+    wave whose frequency still drifts makes the fitted harmonics beat against the window.
+    Returns the window centres and the amplitudes.
     """
     time, value = _window(time, value)
     period = 1.0 / _positive("frequency", freq)
@@ -182,15 +186,17 @@ def envelope(time, value, freq):
 
     # one fit matrix serves every window
     local = (np.arange(POINTS_PER_PERIOD) + 0.5) / POINTS_PER_PERIOD - 0.5
-    basis = np.column_stack([np.ones_like(local), local,
-                             np.cos(2 * np.pi * local), np.sin(2 * np.pi * local)])
-    solve = np.linalg.pinv(basis)
+    columns = [np.ones_like(local), local]
+    for harmonic in range(1, HARMONICS + 1):
+        columns += [np.cos(2 * np.pi * harmonic * local), np.sin(2 * np.pi * harmonic * local)]
+    solve = np.linalg.pinv(np.column_stack(columns))
 
     count = int(math.floor((time[-1] - time[0] - period) / (ENVELOPE_STEP * period))) + 1
     centres = time[0] + 0.5 * period + np.arange(count) * ENVELOPE_STEP * period
     samples = np.interp(centres[:, None] + local[None, :] * period, time, value)
     terms = samples @ solve.T
-    return centres, np.hypot(terms[:, 2], terms[:, 3])
+    level = samples - terms[:, :1] - terms[:, 1:2] * local[None, :]
+    return centres, 0.5 * np.ptp(level, axis=1)
 
 
 def startup_time(time, value, threshold=0.9, final_window=2e-9, min_swing=10e-3):

@@ -168,3 +168,73 @@ def subcircuit(text, name):
         words = [word.lower() for word in line.split() if "=" not in word]
         instances.append(Instance(words[0], tuple(words[1:-1]), words[-1]))
     return ports, instances
+
+
+# ------------------------------------------------------------------ injection timing
+def crossings(time, value):
+    """Zero crossings by a cubic through the four samples around each, and whether each rises."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    sign = np.sign(value)
+    index = np.where(sign[:-1] * sign[1:] < 0)[0]
+    index = index[(index >= 1) & (index < time.size - 2)]
+    found = np.empty(index.size)
+    for n, i in enumerate(index):
+        offset = time[i - 1:i + 3] - time[i]
+        roots = np.roots(np.polyfit(offset, value[i - 1:i + 3], 3))
+        roots = roots[np.abs(roots.imag) < 1e-30].real
+        roots = roots[(roots >= 0) & (roots <= offset[2])]
+        if roots.size == 1:
+            found[n] = time[i] + roots[0]
+        else:
+            found[n] = time[i] - value[i] * (time[i + 1] - time[i]) / (value[i + 1] - value[i])
+    return found, value[index + 1] > value[index]
+
+
+def injection_steps(reference, injected, centres, starts, stop, period, window_cycles):
+    """Phase of each injection and the settled phase step that it caused, both in rad.
+
+    Crossings of the injected run are paired with the reference by count. The excess phase is
+    averaged over the last cycles before each injection and before the end, so every step is
+    the difference of two settled levels. Phase zero is a rising crossing of the injected run.
+    """
+    ref_times, ref_rising = crossings(*reference)
+    inj_times, inj_rising = crossings(*injected)
+    count = min(ref_times.size, inj_times.size)
+    if count < 10 or np.any(ref_rising[:count] != inj_rising[:count]):
+        raise MeasurementFailed("crossings of the injected run do not pair with the reference")
+    delay = inj_times[:count] - ref_times[:count]
+    if np.max(np.abs(delay)) > 0.25 * period:
+        raise MeasurementFailed("the injections moved the phase by more than a quarter cycle")
+    excess = -2 * np.pi * delay / period
+    times = ref_times[:count]
+
+    levels = []
+    for end in np.append(starts, stop):
+        window = (times > end - window_cycles * period) & (times < end - 0.25 * period)
+        if window.sum() < 2 * window_cycles - 1:
+            raise MeasurementFailed("too few crossings between injections")
+        levels.append(np.mean(excess[window]))
+
+    rising = inj_times[:count][inj_rising[:count]]
+    phases = []
+    for centre in centres:
+        before = rising[rising < centre]
+        if before.size == 0:
+            raise MeasurementFailed("an injection came before the first rising crossing")
+        phases.append(2 * np.pi * (((centre - before[-1]) / period) % 1.0))
+    return np.array(phases), np.diff(levels)
+
+
+def on_grid(phases, values, grid):
+    """Samples around one cycle, interpolated at other phases, or on an even grid of that many points."""
+    if np.isscalar(grid):
+        grid = np.linspace(0, 2 * np.pi, int(grid), endpoint=False)
+    order = np.argsort(phases)
+    return np.interp(grid, np.asarray(phases)[order], np.asarray(values)[order], period=2 * np.pi)
+
+
+def harmonic_rms(values):
+    """rms of each harmonic 1, 2, ... of a periodic function given on an even grid."""
+    coefficients = np.fft.rfft(values) / len(values)
+    return np.sqrt(2) * np.abs(coefficients[1:])

@@ -20,7 +20,7 @@ from hyatune import measure  # noqa: E402
 
 TAIL_MA = [3.6, 4.0, 4.5, 5.0]
 FOLLOWER_MA = [0.25, 0.35, 0.5, 1.0, 1.5, 2.0, 2.5]
-DRIVER_MA = 8.0
+DRIVER_MA = 10.0
 
 
 # ------------------------------------------------------------------ decks
@@ -32,14 +32,14 @@ def cells():
 
 
 def fixture(itail, ifollower):
-    # bench currents stand in for the mirror, an npn13G2 diode at 1/8 feeds the driver tail
+    # bench currents stand in for the mirror, an npn13G2 diode at 1/10 feeds the driver tail
     return f"""
 vcc   vcc  0 {{vdd}}
 vcas  vcas 0 {{vdd-0.23}}
 itail tail 0 {itail}m
 if1   fop  0 {ifollower}m
 if2   fon  0 {ifollower}m
-ibd   vcc  bdrv {DRIVER_MA / 8}m
+ibd   vcc  bdrv {DRIVER_MA / 10}m
 xqbd  bdrv bdrv ebd 0 npn13G2 Nx=1
 xrbd  ebd  0 0 rppd w=10u l=13.3u
 xd    vcc 0 colp coln bdrv outp outn hyatune_driver

@@ -90,3 +90,21 @@ def test_bad_arguments_are_refused(time):
         measure.startup_time(time, value, threshold=90)
     with pytest.raises(measure.BadInput):
         measure.startup_time(time, value, final_window=20e-9)
+
+
+# ------------------------------------------------------------------ clipped waves
+def clipped(time, drift):
+    """A growing wave clipped at FINAL, its frequency settling by `drift` over 3 ns."""
+    freq = F17 * (1 + drift * np.exp(-time / 3e-9))
+    phase = 2 * np.pi * np.concatenate([[0.0], np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))])
+    swing = np.minimum(1e-3 * np.exp(time / TAU), 3 * FINAL) * np.sin(phase)
+    return np.clip(swing, -FINAL, FINAL)
+
+
+def test_drifting_clipped_wave_reads_as_a_steady_one(time):
+    # The fitted fundamental of a clipped wave beat against its window while the
+    # frequency settled by 1.5%, and read 5.5 ns late in a whole-circuit run.
+    steady = measure.startup_time(time, clipped(time, 0.0))
+    drifting = measure.startup_time(time, clipped(time, 0.015))
+    assert steady < 1.5e-9
+    assert drifting == pytest.approx(steady, abs=20e-12)
