@@ -9,7 +9,9 @@
 
 * supply, bias and control
 vcc    vcc  0 {vdd}
-bibias 0 ibias i = 100u*(temper+273.15)/300.15
+* ibias_ptat = 0 holds IBIAS at 100 uA for the constant-bias record
+.param ibias_ptat = 1
+bibias 0 ibias i = 100u*(1 + {ibias_ptat}*((temper+273.15)/300.15 - 1))
 vctl   ctl  0 {vctrl}
 rctl   ctl  vctrl 1k
 

@@ -26,7 +26,7 @@ xqcc  vcas vcasf cc gnd   npn13G2 Nx=5          ; cascode, splits 2.4 V at ff
 xrca  vcc  vcas gnd       rppd w=10u l=17.4u    ; 460 Ohm
 xcca  vcc  vcas           cap_cmim w=13u l=13u  ; 0.25 pF, 0.12 ns with 460 Ohm
 
-* vcasf, 0.65 V below VCC, tracks the follower emitters
+* vcasf, 0.75 V below VCC, tracks the follower emitters
 * The drop mixes a VBE current with a PTAT one so that it holds over temperature,
 * because the follower sinks and their cascodes share little more than 0.8 V at ss.
 xqx   cx   vbe2 ex  gnd   npn13G2 Nx=2          ; emitter sits one VBE up
@@ -35,7 +35,7 @@ xrxc  vcasf cx  gnd       rppd w=4u l=4.3u      ; 300 Ohm, keeps VCE under 1.5 V
 xqf   cf   ibias ef  gnd  npn13G2 Nx=2          ; 2:1, PTAT share
 xrf   ef   gnd  gnd       rppd w=4u l=15.1u     ; 1 kOhm
 xrfc  vcasf cf  gnd       rppd w=4u l=45.9u     ; 3 kOhm, keeps VCE under 1.5 V at ff
-xrfa  vcc  vcasf gnd      rppd w=4u l=16.2u     ; 1.07 kOhm
+xrfa  vcc  vcasf gnd      rppd w=4u l=19.2u     ; 1.25 kOhm, 0.75 V splits the sink stack evenly
 xcfa  vcc  vcasf          cap_cmim w=8u l=8u    ; 0.1 pF
 
 * p-channel mirror for the floor and the driver bias
