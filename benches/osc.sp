@@ -27,6 +27,8 @@ cpn    outn 0 20f
 iimb   vcc xdut.fop pulse(0 0 0 10p 10p 1 1)
 
 .save v(outp) v(outn) v(vcc) i(vcc)
+.save @q.xdut.xmirror.xqt1.qnpn13g2[ic] @q.xdut.xmirror.xqt2.qnpn13g2[ic]
+.save @q.xdut.xmirror.xqt3.qnpn13g2[ic] @q.xdut.xmirror.xqt4.qnpn13g2[ic]
 
 .control
 op
@@ -37,6 +39,8 @@ echo imbalance_ua = $&imbalance_ua
 alter @iimb[pulse] = [ 0 $&imbalance 0 10p 10p 1 1 ]
 tran 0.25p 4n 0 0.5p
 wrdata osc.txt v(outp) v(outn) v(vcc) i(vcc)
+let tail = @q.xdut.xmirror.xqt1.qnpn13g2[ic] + @q.xdut.xmirror.xqt2.qnpn13g2[ic] + @q.xdut.xmirror.xqt3.qnpn13g2[ic] + @q.xdut.xmirror.xqt4.qnpn13g2[ic]
+wrdata osc_tail.txt tail
 .endc
 
 .end
