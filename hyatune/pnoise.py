@@ -34,7 +34,6 @@ class MeasurementFailed(RuntimeError):
 @dataclasses.dataclass(frozen=True)
 class Corner:
     name: str
-    vdd: float
     temp: float
     header: pathlib.Path
     netlist: pathlib.Path
@@ -47,14 +46,13 @@ class Corner:
 
 def corner_from_environment():
     """The corner that signoff passes to a command bench, from SIGNOFF_* variables."""
-    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
-                                 "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(name)]
+    missing = [name for name in ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
+                                 "SIGNOFF_DIR") if not os.environ.get(name)]
     if missing:
         raise SimulationFailed(f"not run by signoff: {', '.join(missing)} unset")
-    corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]),
-                    float(os.environ["SIGNOFF_TEMP"]), pathlib.Path(os.environ["SIGNOFF_HEADER"]).resolve(),
-                    pathlib.Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
-                    pathlib.Path(os.environ["SIGNOFF_DIR"]).resolve())
+    corner = Corner(os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_TEMP"]),
+                    *(pathlib.Path(os.environ[name]).resolve() for name in
+                      ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")))
     for path in (corner.header, corner.netlist):
         if not path.is_file():
             raise SimulationFailed(f"{path} is missing")

@@ -4,7 +4,7 @@
 
 The pnoise bench estimates the single-sideband phase noise of the whole transistor circuit at 1 MHz offset, with the oscillator trimmed to 17 GHz. ngspice has no periodic noise analysis and its devices are silent in transient, so the figure is an estimate. An impulse sensitivity function (ISF) is measured by charge injection in transient and combined with noise densities taken at the operating point and from `.noise`. The bench is a command bench (`python3 benches/pnoise.py`) that signoff runs once for each corner. It builds its own decks from `$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST` and `cells/hyatune.sp`, works in `$SIGNOFF_DIR` with one folder for each ngspice run, and prints only its figures on standard output. Progress and the reason for any failure go to standard error.
 
-Every deck holds the complete `hyatune` cell with the bench conventions of the Hyatune architecture, section 10: VCC at the corner's supply, VCTRL through 1 kOhm, the PTAT IBIAS source, and 50 Ohm to VCC with 20 fF on each output. Transients start from the DC operating point, where self-heating is settled, and a bench current into the pair input `fop` is stepped on at t = 0. It is sized from two operating points at VCTRL = 0.75 V so that it moves `fop` by 1 mV (about 55 uA at tt). Transients use gear integration, reltol 1e-4 and a 0.5 ps maximum step, and save only the two collector nets.
+Every deck holds the complete `hyatune` cell with the bench conventions of the Hyatune architecture, section 10: VCC at the corner's supply, VCTRL through 1 kOhm, the PTAT IBIAS source, and 50 Ohm to VCC with 20 fF on each output. Transients start from the DC operating point, where self-heating is settled, and a bench current into the pair input `fop` is stepped on at t = 0. It is sized from two operating points at VCTRL = 0.75 V so that it moves `fop` by 1 mV (about 60 uA at tt). Transients use gear integration, reltol 1e-4 and a 0.5 ps maximum step, and save only the two collector nets.
 
 ## 2. Steps
 
@@ -24,7 +24,7 @@ The trim first simulates VCTRL = 0.5 and 1.0 V. A range end is simulated only wh
 
 ## 3. Impulse sensitivity
 
-Each injection is a trapezoidal current pulse (0.2 ps edges, 0.4 ps top) into one net, referred to ground. The first comes at 2 ns and the next follow every 8 + 1/16 cycles, so 16 injections step through one cycle while each phase step settles within about 5 cycles. The reference run carries the same pulse into a separate 1 kOhm dummy resistor, so that both runs place their time steps alike. Before the first injection the crossings of the two runs agree exactly.
+Each injection is a trapezoidal current pulse (0.2 ps edges, 0.4 ps top) into one net, referred to ground. The first comes at 2 ns and the next follow every 8 + 1/16 cycles, so 16 injections step through one cycle while each phase step settles within about 5 cycles. The reference run carries the same pulse into a separate 1 kOhm dummy resistor, so that both runs place their time steps alike. Before the first injection the crossings of the two runs agreed exactly in every run checked.
 
 The excess phase is read from the zero crossings of v(colp) - v(coln), found by a cubic through the four samples around each and paired by count with the reference. It is averaged over the last 3 cycles before each injection, and each injection's phase step is the difference of two such levels, because the steps accumulate. Phase zero is a rising zero crossing of v(colp) - v(coln) in the injected run itself. The sensitivity is kept in rad/C, which is the ISF divided by q_max, so no node capacitance has to be defined. The bench prints its rms as `gamma_rms_<node>` in rad/pC, and a white current of density i_n^2 gives
 
@@ -60,7 +60,7 @@ The core's densities are taken from the operating point: thermal noise 4kT/R wit
 
 The bias and control path are simulated in their own `.noise` deck. It places `hyatune_vi`, `hyatune_bias` and `hyatune_mirror` as `hyatune` does, holds the tail and follower nets with 0 V sources at the whole circuit's operating-point voltages, and loads `vcas` and `bdrv` with the base currents that the core and driver draw there. Current-controlled sources sum K_tail i_tail + K_follower (i_p + i_n) / 2 into one output, so that noise shared by the three outputs (the converter, the references, the bias cell) adds as it does in the oscillator. The output density at 1 MHz is in Hz/rtHz, and L = S_df / (2 f_off^2). ngspice's listing of each device splits it among the converter with reference A (the diode on `ispan` and its degeneration, found from the netlist), the 1 kOhm source and everything else. The listed devices must add up to the total within 1%, and every density must be finite and not negative. The white noise of the tail and the sinks near the harmonics is weighted harmonic by harmonic, with the tail and sink densities at 17, 34, 51 and 68 GHz, the last held for higher harmonics. The DC term of those two ISFs is left out there, because the FM path covers it.
 
-The tail and follower K are measured by transient, but the mean of each ISF predicts them too. At tt they agree within 1% for the tail and 7% for the followers, which checks the injection measurement against an independent one.
+The tail and follower K are measured by transient, but the mean of each ISF predicts them too. At tt they agree within 2% for the tail and 6% for the followers, which checks the injection measurement against an independent one.
 
 ## 5. Assumptions
 
@@ -88,20 +88,20 @@ The figures below were made with `signoff sim signoff/hyatune.toml pnoise --corn
 | `l1m_core_load_dbc` | -89.0 | dBc/Hz |
 | `l1m_core_cascode_dbc` | -110.3 | dBc/Hz |
 | `l1m_tail_dbc` | -81.3 | dBc/Hz |
-| `l1m_tail_fm_dbc` | -85.5 | dBc/Hz |
+| `l1m_tail_fm_dbc` | -85.4 | dBc/Hz |
 | `l1m_tail_white_dbc` | -83.4 | dBc/Hz |
 | `l1m_ctrl_dbc` | -96.7 | dBc/Hz |
 | `l1m_source_dbc` | -100.0 | dBc/Hz |
 | `l1m_driver_dbc` | -105.7 | dBc/Hz |
-| `trim_vctrl_v` | 0.730 | V |
+| `trim_vctrl_v` | 0.728 | V |
 | `trim_freq_ghz` | 17.004 | GHz |
-| `kvco_ghz_v` | 3.49 | GHz/V |
-| `k_tail_ghz_ma` | 0.322 | GHz/mA |
-| `k_follower_ghz_ma` | 2.25 | GHz/mA, each sink |
-| `gamma_rms_colp` | 20.1 | rad/pC |
+| `kvco_ghz_v` | 3.48 | GHz/V |
+| `k_tail_ghz_ma` | 0.324 | GHz/mA |
+| `k_follower_ghz_ma` | 2.24 | GHz/mA, each sink |
+| `gamma_rms_colp` | 20.2 | rad/pC |
 | `gamma_rms_bfp` | 279 | rad/pC |
 | `gamma_rms_fop` | 34.8 | rad/pC |
-| `gamma_rms_tail` | 5.73 | rad/pC |
+| `gamma_rms_tail` | 5.75 | rad/pC |
 | `isf_linearity_pct` | 2.2 | % |
 
 The estimate misses the specification's limit of -78 dBc/Hz by 4.9 dB, and the stretch row of -84 dBc/Hz by 10.9 dB. The core gives most of it, and within the core the base resistors R_B and the followers' collector shot noise lead. The noise voltage of R_B (about 4.8 nV/rtHz at 1.4 kOhm) sits in series with the loop at the follower base, where the sensitivity is 14 times that of the collector. The phase-noise budget of the Hyatune architecture, section 9, gives the core -88 dBc/Hz and does not count R_B. The largest bias contribution is the IBIAS reference resistor in the bias cell, followed by the mirror's tail reference.
@@ -112,7 +112,7 @@ CPU time is that of the ngspice runs, as the bench prints it at the end of its l
 
 | Corner | Result | CPU (s) |
 |--------|--------|---------|
-| tt | figures of section 6 | 368 |
+| tt | figures of section 6 | 357 |
 | ss_hot | stops: 15.04 GHz at VCTRL 1.5 V | 49 |
 | ff_cold | stops: 18.29 GHz at VCTRL 0 V | 42 |
 | ss_cold | not run | |
@@ -127,7 +127,7 @@ The failures below were met while the bench was written. Each is listed with its
 | Failure | Cause | Fix |
 |---------|-------|-----|
 | Signoff stops with "the netlist holds no subcircuit hyatune_driver" | the bench's `cell` names only `hyatune_core`, so `$SIGNOFF_NETLIST` holds only the core | the configuration must list all five blocks in the bench's `cell`; still open |
-| One injection run sat latched at v(colp) - v(coln) = +0.54 V from 80 ps on, and its crossings did not pair | not found: ten reruns of the same deck oscillated, and an operating point started from that state returned to the balanced one | every injection run must oscillate within 1% of the trimmed frequency, or the bench stops |
+| One injection run sat latched at v(colp) - v(coln) = +0.54 V from 80 ps on, and its crossings did not pair | not found: ten reruns of the same deck oscillated, and an operating point with the collectors set near that state returned to the balanced one | every injection run must oscillate within 1% of the trimmed frequency, or the bench stops |
 | Phase steps of 0.5 rad at `bfp`, injection phases bunched | 1 fC on a few fF is not small | 0.05 fC at `bfp` |
 | First full run with the real blocks took 579 s of CPU | MOS devices in the converter and bias cell | 16 injections, 2 ns settling, 3 ns trim runs from inside the range, linearity on 8 injections |
 | Linearity read 4.9% at `colp` | the doubled run's larger accumulated phase puts its injections at other phases | compare at the same phases by interpolating the single run's ISF |
