@@ -65,7 +65,7 @@ make targets are those of the project's Makefile. Figures are from the schematic
        1.5.
    * - R9
      - The frequency spread exceeded the budget.
-     - None that works yet. The measured spread is -21% and +31% with constant bench
+     - None that works yet. The measured spread is -21% and +30% with constant bench
        currents, against the budget's -20% and +21%.
      - ``make tables`` at all five corners; the fmin and fmax rows, open at the fast and
        slow corners.

@@ -33,8 +33,8 @@ with the pair's input capacitance. Large followers at low current density would 
 strongly through their fT, but their collector-base and substrate capacitance forms a
 pole with R_B that costs more gain than the tuning is worth (gain at the crossing fell
 from 1.6 to 0.6 going from Nx = 2 to Nx = 8 at R_B = 2 kOhm). The chosen core is three
-Nx = 10 pair devices a side, Nx = 4 cascodes, 130 Ohm loads, 1.6 kOhm R_B and Nx = 3
-followers.
+Nx = 10 pair devices a side, Nx = 4 cascodes, 130 Ohm loads, 1.4 kOhm R_B and Nx = 3
+followers, loaded by the driver's Nx = 4 pair with its 10 mA tail.
 
 3. Core tables
 --------------
@@ -43,17 +43,17 @@ followers.
 bench currents for the tail and both follower sinks, at the five corners. Each point
 is one AC run of the opened loop (a replica core loads the followers) and one closed-loop
 transient. The full tables are in the generated document *Core tables*; the frequency
-of oscillation at tail 4.0 mA is summarised below (``make tables``, 5.5 minutes on two
-processes).
+of oscillation at tail 4.0 mA is summarised below (``make tables``, 11 minutes on four
+processes while other runs shared the machine).
 
 .. csv-table:: Oscillation frequency (GHz) against follower current, tail 4.0 mA
    :header: corner, 0.35 mA, 0.5 mA, 1.0 mA, 1.5 mA, 2.5 mA, gain_180 at 0.5 mA, gain_180 at 2.5 mA
 
-   tt,      14.36, 15.08, 16.70, 17.95, 19.28, 1.62, 2.29
-   ss_hot,  11.42, 11.97, 13.20, 14.12, 15.15, 1.34, 1.89
-   ss_cold, 12.97, 13.53, 15.12, 16.33, 17.51, 2.02, 2.65
-   ff_cold, 18.47, 19.34, 21.55, 23.26, 25.00, 1.89, 2.62
-   ff_hot,  16.02, 16.82, 18.57, 19.81, 21.26, 1.23, 1.91
+   tt,      14.78, 15.45, 17.05, 18.36, 19.80, 1.65, 2.41
+   ss_hot,  11.86, 12.31, 13.51, 14.47, 15.57, 1.36, 1.98
+   ss_cold, 13.32, 13.85, 15.42, 16.71, 18.00, 2.07, 2.78
+   ff_cold, 18.92, 19.76, 21.94, 23.75, 25.64, 1.94, 2.75
+   ff_hot,  16.69, 17.30, 18.97, 20.26, 21.81, 1.26, 2.01
 
 The tables answer the question of section 14 of the architecture. The follower-tuned
 resonance does not reach 13.2 to 22.5 GHz with a loop gain of 2 at both ends.
@@ -61,13 +61,13 @@ resonance does not reach 13.2 to 22.5 GHz with a loop gain of 2 at both ends.
 - The follower current tunes the frequency by 1.34 to 1 at tt (0.35 to 2.5 mA), not the
   1.7 to 1 that the plan needs. Most of the tuning comes from the follower slewing into
   the pair's input at low current, which is a large-signal effect; the small-signal
-  crossing moves only from 13.9 to 17.2 GHz.
+  crossing moves only from 14.5 to 17.8 GHz.
 - The tail current hardly moves the frequency (2% from 4.0 to 4.5 mA at tt) but raises
   the gain, so a 1.25 to 1 tail span buys gain at the top of the range, not range.
-- The corner spread with constant bench currents is -21% (ss_hot) and +31% (ff_cold).
+- The corner spread with constant bench currents is -21% (ss_hot) and +30% (ff_cold).
   Covering 16 to 18 GHz at every corner would need about 1.8 to 1 of tuning at tt.
 - The gain at the crossing stays below 2 at the bottom of the range at every corner,
-  and falls to about 1 at the hot corners with 0.35 mA in the followers.
+  and falls to about 1 at ff_hot with 0.35 mA in the followers.
 
 The first cut is therefore sized to meet the range at tt, where 16.0 to 18.0 GHz needs
 only 1.13 to 1, and the follower floor is set to 0.5 mA to keep the hot corners
