@@ -40,27 +40,32 @@ def read_subckts():
     return subckts
 
 
-def flatten(subckts, top, prefix, netmap, found):
+def flatten(subckts, top, prefix, netmap, found, block=None):
     for name, nets, cell in subckts[top]["instances"]:
         mapped = [netmap.get(net, f"{prefix}.{net}") for net in nets]
         path = f"{prefix}.{name}"
-        if cell == "npn13G2":
-            found.append((path, mapped[0], mapped[1], mapped[2]))
-        elif cell in subckts:
+        if cell in subckts:
             inner = dict(zip(subckts[cell]["ports"], mapped))
-            flatten(subckts, cell, path, inner, found)
+            flatten(subckts, cell, path, inner, found, block or name)
+        else:
+            found.append((path, mapped, cell, block or name))
     return found
+
+
+def kit_devices(top="hyatune", instance="xdut", top_nets=None):
+    """(device path, nets, model, block) for every kit device under the instance."""
+    subckts = read_subckts()
+    if top not in subckts:
+        raise SystemExit(f"probes: no subcircuit {top} in {CELLS}")
+    top_nets = top_nets or {}
+    netmap = {port: top_nets.get(port, port.lower()) for port in subckts[top]["ports"]}
+    return flatten(subckts, top, instance, netmap, [])
 
 
 def npn_list(top="hyatune", instance="xdut", top_nets=None):
     """(device path, collector, base, emitter) for every npn13G2 under the instance."""
-    subckts = read_subckts()
-    if top not in subckts:
-        raise SystemExit(f"probes: no subcircuit {top} in {CELLS}")
-    ports = subckts[top]["ports"]
-    top_nets = top_nets or {}
-    netmap = {port: top_nets.get(port, port.lower()) for port in ports}
-    return flatten(subckts, top, instance, netmap, [])
+    return [(path, nets[0], nets[1], nets[2])
+            for path, nets, model, _ in kit_devices(top, instance, top_nets) if model == "npn13G2"]
 
 
 def vnet(net):

@@ -12,7 +12,11 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
+sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
+import probes  # noqa: E402
+
+TOP_NETS = {"GND": "0"}
 
 CELLS = ["hyatune_vi", "hyatune_mirror", "hyatune_bias",
          "hyatune_core", "hyatune_driver", "hyatune"]
@@ -38,45 +42,6 @@ rln   outn vcc 50
 clp   outp 0 20f
 cln   outn 0 20f
 """
-
-
-# ------------------------------------------------------------------ netlist
-def parse_cells():
-    """Subcircuits by name: ports and device lines (name, nodes, model)."""
-    subckts = {}
-    for name in CELLS:
-        current = None
-        for line in (ROOT / "cells" / f"{name}.sp").read_text().splitlines():
-            line = line.split(";")[0].strip()
-            if not line or line.startswith("*"):
-                continue
-            words = line.split()
-            head = words[0].lower()
-            if head == ".subckt":
-                current = {"ports": words[2:], "devices": []}
-                subckts[words[1]] = current
-            elif head == ".ends":
-                current = None
-            elif current is not None and head.startswith("x"):
-                plain = [w for w in words[1:] if "=" not in w]
-                current["devices"].append((words[0], plain[:-1], plain[-1]))
-    return subckts
-
-
-def flatten(subckts, cell="hyatune", path="xhy", nets=None, block=None):
-    """Every kit device with its hierarchical name, node names and block."""
-    if nets is None:
-        nets = {"VCC": "vcc", "GND": "0", "VCTRL": "vctrl", "IBIAS": "ibias",
-                "OUTP": "outp", "OUTN": "outn"}
-    found = []
-    for name, nodes, model in subckts[cell]["devices"]:
-        mapped = [nets.get(n, f"{path}.{n}") for n in nodes]
-        if model in subckts:
-            inner = dict(zip(subckts[model]["ports"], mapped))
-            found += flatten(subckts, model, f"{path}.{name}", inner, block or name)
-        else:
-            found.append((f"{path}.{name}", mapped, model, block or name))
-    return found
 
 
 # ------------------------------------------------------------------ deck
@@ -170,7 +135,7 @@ def main():
     parser.add_argument("--out", default="build/blocks/dc_sweep")
     args = parser.parse_args()
 
-    devices = flatten(parse_cells())
+    devices = probes.kit_devices(instance="xhy", top_nets=TOP_NETS)
     jobs = [(c, v, devices, args.out) for c in args.corners for v in args.vctrl]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         results = list(pool.map(point, jobs))
