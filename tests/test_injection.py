@@ -1,0 +1,80 @@
+# ------------------------------------------------------------------------------
+# test_injection.py
+# Crossings, phase steps and ISF grids of the phase-noise bench
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from hyatune import pnoise
+from synthetic import ngspice_time
+
+F17 = 17e9
+PERIOD = 1 / F17
+
+
+def stepped(time, steps):
+    """sin(2 pi f t + phi(t)), phi rising by each (time, step) pair at that time."""
+    phase = np.zeros_like(time)
+    for when, step in steps:
+        phase += np.where(time >= when, step, 0.0)
+    return np.sin(2 * np.pi * F17 * time + phase)
+
+
+# ------------------------------------------------------------------ crossings
+def test_crossings_of_a_sine_fall_on_its_zeros():
+    time = ngspice_time(1e-9, 0.5e-12)
+    found, rising = pnoise.crossings(time, np.sin(2 * np.pi * F17 * time))
+    expected = np.arange(1, found.size + 1) * 0.5 * PERIOD
+    assert found == pytest.approx(expected, abs=1e-4 * PERIOD)
+    assert not rising[0] and rising[1]
+
+
+def test_swapped_polarity_swaps_the_rising_flags():
+    time = ngspice_time(1e-9, 0.5e-12)
+    value = np.sin(2 * np.pi * F17 * time)
+    _, rising = pnoise.crossings(time, value)
+    _, flipped = pnoise.crossings(time, -value)
+    assert np.all(rising == ~flipped)
+
+
+# ------------------------------------------------------------------ phase steps
+def test_steps_of_known_size_and_sign_are_read_back():
+    time = ngspice_time(6e-9, 0.25e-12)
+    centres = np.array([2e-9 + 0.3 * PERIOD, 4e-9 + 0.7 * PERIOD])
+    reference = (time, stepped(time, []))
+    injected = (time, stepped(time, [(centres[0], 0.10), (centres[1], -0.05)]))
+    starts = centres - 0.1 * PERIOD
+    phases, steps = pnoise.injection_steps(reference, injected, centres, starts, 6e-9, PERIOD, 3)
+    assert steps == pytest.approx([0.10, -0.05], abs=2e-3)
+    assert phases[0] == pytest.approx(2 * np.pi * 0.3, abs=0.02)
+
+
+def test_a_step_over_a_quarter_cycle_is_refused():
+    time = ngspice_time(4e-9, 0.25e-12)
+    centre = np.array([2e-9])
+    injected = (time, stepped(time, [(centre[0], 2.0)]))
+    with pytest.raises(pnoise.MeasurementFailed):
+        pnoise.injection_steps((time, stepped(time, [])), injected, centre, centre, 4e-9, PERIOD, 3)
+
+
+# ------------------------------------------------------------------ grids
+def test_grid_interpolation_wraps_round_the_cycle():
+    phases = np.array([0.5, 2.0, 4.0, 6.0])
+    values = np.cos(phases)
+    grid = np.array([0.1, 6.2])
+    result = pnoise.on_grid(phases, values, grid)
+    # both points lie between 6.0 and 0.5 + 2 pi, so both come from the wrapped segment
+    slope = (values[0] - values[-1]) / (0.5 + 2 * math.pi - 6.0)
+    assert result == pytest.approx(values[-1] + slope * (grid % (2 * math.pi) - 6.0
+                                                         + np.array([2 * math.pi, 0.0])))
+
+
+def test_harmonic_rms_of_a_cosine_is_one_over_root_two():
+    grid = np.linspace(0, 2 * np.pi, 32, endpoint=False)
+    rms = pnoise.harmonic_rms(np.cos(grid) + 0.5 * np.sin(3 * grid))
+    assert rms[0] == pytest.approx(1 / math.sqrt(2))
+    assert rms[1] == pytest.approx(0.0, abs=1e-12)
+    assert rms[2] == pytest.approx(0.5 / math.sqrt(2))
