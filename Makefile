@@ -12,7 +12,7 @@ DECKS   := benches/startup.sp
 
 # whole circuit at the typical corner: frequency range, supply power, output power
 main:
-	signoff sim signoff/hyatune.toml osc --corner tt
+	signoff sim signoff/hyatune.toml osc --corner tt --samples 0
 
 # the project's tests: measurement code, then every sign-off configuration whole
 test: probes-check pytest signoff

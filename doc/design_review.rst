@@ -35,7 +35,9 @@ make targets are those of the project's Makefile. Figures are from the schematic
      - One VBE over a resistor is not PTAT.
      - IBIAS is PTAT at the interface. The span is set by rppd and is not PTAT (case S1).
      - ``osc`` at ss_hot and ff_cold; ``make constant-ibias`` records coverage with IBIAS
-       held at 100 uA.
+       held at 100 uA: 11.91 to 14.90 GHz at ss_hot, 13.13 to 16.97 at ss_cold, 18.83 to
+       25.14 at ff_cold and 16.95 to 21.72 at ff_hot, so fmin and fmax miss at the same
+       corners as with PTAT bias; output power stays at -8.06 dBm or more.
    * - R4
      - Control-path noise was 16 to 24 nV/rtHz from a lightly degenerated reference.
      - Reference A carries only the span with 0.36 V of degeneration at the top; the
@@ -52,8 +54,10 @@ make targets are those of the project's Makefile. Figures are from the schematic
      - A DC current into a pair input with VCC at 0 drove the input to 388 V.
      - The imbalance is a resistor from VCC, set at the operating point to 1 mV through
        the follower's 1/gm, so it scales with the supply.
-     - ``startup`` prints imbalance_mv, imbalance_ua and rimb_kohm;
-       ``make no-imbalance`` records a start with the resistor open.
+     - ``startup`` prints imbalance_mv, imbalance_ua and rimb_kohm (60.1 and 14.8 kOhm at
+       tt). ``make no-imbalance`` records a start with the resistor open: 1.56 and 1.32 ns
+       at tt, grown from the simulator's own round-off, which is why the benches keep a
+       defined imbalance.
    * - R7
      - Follower sinks reached VCE of 1.64 to 1.67 V at ff_hot.
      - Sinks cascoded under vcasf, which sits 0.75 V below VCC.

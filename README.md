@@ -60,7 +60,7 @@ The tests run the measurement code's pytest cases, check that the generated prob
 
     make test
 
-`.ci/run` installs what the project uses (ngspice if it is missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI) and calls `make test`. Other targets: `make tables` (fT and core tables at all corners, 6 minutes), `make oppoint` (VCE and VBC of every npn13G2 at every corner), `make dcsweep` (headroom of the converter, mirror and bias), `make constant-ibias` (coverage with IBIAS held at 100 uA) and `make no-imbalance` (start-up with the imbalance resistor open).
+`.ci/run` installs what the project uses (ngspice if it is missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI) and calls `make test`. Other targets: `make tables` (fT and core tables at all corners, about 10 minutes), `make oppoint` (VCE and VBC of every npn13G2 at every corner), `make dcsweep` (headroom of the converter, mirror and bias), `make constant-ibias` (coverage with IBIAS held at 100 uA) and `make no-imbalance` (start-up with the imbalance resistor open).
 
 ## 4. Sign-off
 
@@ -68,7 +68,7 @@ The project needs the `signoff` command, which judges what the project has built
 
 ## 5. Benches
 
-Every bench feeds the circuit from `{vdd}`, drives VCTRL through 1 kOhm, sources IBIAS from a PTAT current and loads each output with 50 Ohm to VCC and 20 fF. Measuring benches start from the operating point with a 1 mV-equivalent imbalance current stepped on at the pair input. The CPU time of one run at tt was measured by rerunning the run's deck alone; the whole `signoff run` took 9 minutes 56 seconds on 8 cores (41.5 CPU-minutes).
+Every bench feeds the circuit from `{vdd}`, drives VCTRL through 1 kOhm, sources IBIAS from a PTAT current and loads each output with 50 Ohm to VCC and 20 fF. Measuring benches start from the operating point with a 1 mV-equivalent imbalance current stepped on at the pair input. The CPU time of one run at tt was measured by rerunning the run's deck alone. The whole `signoff run` took 9 minutes 56 seconds on 8 cores (41.5 CPU-minutes), and `.ci/run` in a fresh clone with an empty HOME took 593 s, nearly all of it the sign-off run.
 
 | Bench | Analysis | Figures | CPU per run (s) |
 |-------|----------|---------|-----------------|
