@@ -17,14 +17,14 @@ Every waveform measure takes a time axis and a value of equal length, with time 
 | `weakest_power_dbm` | dBm | the lowest of `power_dbm` over several outputs |
 | `phase_difference` | degrees in [0, 360) | phase of b relative to a; positive means b leads, so a delay of b by a tenth of a period reads 324, swapping a and b gives 360 less the angle, and complementary outputs read 180 |
 | `mean_over` | units of the value | trapezoid time average over the samples given |
-| `envelope` | V at window centres | amplitude of an offset, slope, cosine and sine fit in one-period windows a quarter period apart |
+| `envelope` | V at window centres | half the peak-to-peak value in one-period windows a quarter period apart, after the offset and slope fitted with the first five harmonics are taken out |
 | `startup_time` | s | see section 3 |
 
 The frequency given to `fundamental`, `power_dbm` and `phase_difference` should be the one that `frequency` measured on the same window. Over the 34 periods of a 2 ns window at 17 GHz, a 1% error in it loses 17% of the amplitude.
 
 ## 3. Start-up time
 
-`startup_time` returns the time from which the envelope stays at or above `threshold` (0.9) times the final amplitude. The final amplitude is the median envelope over the last `final_window` (2 ns) of the run, and the crossing is interpolated between envelope windows. The envelope fit carries a slope term, so a supply ramp inside a window is not read as swing, and a short spike where the ramp ends can't pass the test because the envelope must stay above the level to the end of the run.
+`startup_time` returns the time from which the envelope stays at or above `threshold` (0.9) times the final amplitude. The final amplitude is the median envelope over the last `final_window` (2 ns) of the run, and the crossing is interpolated between envelope windows. The offset and slope of each window are fitted together with its first five harmonics and taken out before the peak-to-peak is read, so a supply ramp inside a window is not read as swing. Peak-to-peak is kept rather than the fitted fundamental, because the fundamental of a clipped wave whose frequency was still settling beat against the window and read a start-up 5.5 ns late in a whole-circuit run (a test with a drifting clipped wave covers it), and a short spike where the ramp ends can't pass the test because the envelope must stay above the level to the end of the run.
 
 A run with less than 10 mV peak-to-peak or fewer than four periods in its final window returns infinity, and so does a run whose envelope is below the level at its end (a decaying or latched output). Infinity fails any limit and is never mistaken for a fast start. A run already at full amplitude returns its first time point.
 
@@ -52,4 +52,4 @@ Both raise `BadInput`, with the path and where it applies the line number, for a
 
 ## 7. Tests
 
-The tests in `tests/` use synthetic waveforms with known answers, sampled at uneven steps from a fixed seed, and the small files in `tests/cases/`, which `tests/cases/make_cases.py` generates. One test checks that the files match a fresh run of that script, and one runs ngspice on a three-line deck to check the `wrdata` layouts against the simulator itself, so it fails where ngspice is missing. `python3 -m pytest -q tests` was run and gave 70 passed. pytest was not installed with this machine's Python 3.11 and was added with pip for that run.
+The tests in `tests/` use synthetic waveforms with known answers, sampled at uneven steps from a fixed seed, and the small files in `tests/cases/`, which `tests/cases/make_cases.py` generates. One test checks that the files match a fresh run of that script, and one runs ngspice on a three-line deck to check the `wrdata` layouts against the simulator itself, so it fails where ngspice is missing. `python3 -m pytest -q tests` was run on the committed project and gave 77 passed, the cases of the phase-noise bench's injection timing (`tests/test_injection.py`) among them.

@@ -76,49 +76,49 @@ Note that the internal net `bfp` is reached by its hierarchical name. On an extr
 
 ## 6. Figures at tt
 
-The figures below were made with `signoff sim signoff/hyatune.toml pnoise --corner tt`, with the bench's `cell` key listing all five blocks (section 8). Cells are schematics with estimated wire loads.
+The figures below are from `signoff run signoff/hyatune.toml` on the committed cells (schematics with estimated wire loads), as printed by the bench at tt.
 
 | Figure | Value | Unit |
 |--------|-------|------|
-| `l1m_dbc` | -73.1 | dBc/Hz |
-| `l1m_core_dbc` | -73.8 | dBc/Hz |
-| `l1m_core_base_dbc` | -77.0 | dBc/Hz |
-| `l1m_core_follower_dbc` | -78.5 | dBc/Hz |
-| `l1m_core_pair_dbc` | -82.1 | dBc/Hz |
-| `l1m_core_load_dbc` | -89.0 | dBc/Hz |
-| `l1m_core_cascode_dbc` | -110.3 | dBc/Hz |
-| `l1m_tail_dbc` | -81.3 | dBc/Hz |
-| `l1m_tail_fm_dbc` | -85.4 | dBc/Hz |
-| `l1m_tail_white_dbc` | -83.4 | dBc/Hz |
-| `l1m_ctrl_dbc` | -96.7 | dBc/Hz |
-| `l1m_source_dbc` | -100.0 | dBc/Hz |
-| `l1m_driver_dbc` | -105.7 | dBc/Hz |
-| `trim_vctrl_v` | 0.728 | V |
+| `l1m_dbc` | -73.06 | dBc/Hz |
+| `l1m_core_dbc` | -73.81 | dBc/Hz |
+| `l1m_core_base_dbc` | -77.02 | dBc/Hz |
+| `l1m_core_follower_dbc` | -78.46 | dBc/Hz |
+| `l1m_core_pair_dbc` | -82.05 | dBc/Hz |
+| `l1m_core_load_dbc` | -88.96 | dBc/Hz |
+| `l1m_core_cascode_dbc` | -110.30 | dBc/Hz |
+| `l1m_tail_dbc` | -81.24 | dBc/Hz |
+| `l1m_tail_fm_dbc` | -85.32 | dBc/Hz |
+| `l1m_tail_white_dbc` | -83.40 | dBc/Hz |
+| `l1m_ctrl_dbc` | -96.65 | dBc/Hz |
+| `l1m_source_dbc` | -99.93 | dBc/Hz |
+| `l1m_driver_dbc` | -105.65 | dBc/Hz |
+| `trim_vctrl_v` | 0.724 | V |
 | `trim_freq_ghz` | 17.004 | GHz |
-| `kvco_ghz_v` | 3.48 | GHz/V |
-| `k_tail_ghz_ma` | 0.324 | GHz/mA |
-| `k_follower_ghz_ma` | 2.24 | GHz/mA, each sink |
+| `kvco_ghz_v` | 3.49 | GHz/V |
+| `k_tail_ghz_ma` | 0.329 | GHz/mA |
+| `k_follower_ghz_ma` | 2.26 | GHz/mA, each sink |
 | `gamma_rms_colp` | 20.2 | rad/pC |
-| `gamma_rms_bfp` | 279 | rad/pC |
-| `gamma_rms_fop` | 34.8 | rad/pC |
-| `gamma_rms_tail` | 5.75 | rad/pC |
+| `gamma_rms_bfp` | 280 | rad/pC |
+| `gamma_rms_fop` | 35.0 | rad/pC |
+| `gamma_rms_tail` | 5.76 | rad/pC |
 | `isf_linearity_pct` | 2.2 | % |
 
 The estimate misses the specification's limit of -78 dBc/Hz by 4.9 dB, and the stretch row of -84 dBc/Hz by 10.9 dB. The core gives most of it, and within the core the base resistors R_B and the followers' collector shot noise lead. The noise voltage of R_B (about 4.8 nV/rtHz at 1.4 kOhm) sits in series with the loop at the follower base, where the sensitivity is 14 times that of the collector. The phase-noise budget of the Hyatune architecture, section 9, gives the core -88 dBc/Hz and does not count R_B. The largest bias contribution is the IBIAS reference resistor in the bias cell, followed by the mirror's tail reference.
 
 ## 7. CPU time
 
-CPU time is that of the ngspice runs, as the bench prints it at the end of its log. Schematic cells with MOS devices make the whole circuit about 4.2 s of CPU per ns of transient.
+CPU time is that of the ngspice runs, as the bench prints it at the end of its log, in the `.ci/run` of the committed project. Schematic cells with MOS devices make the whole circuit about 4.2 s of CPU per ns of transient.
 
 | Corner | Result | CPU (s) |
 |--------|--------|---------|
-| tt | figures of section 6 | 357 |
-| ss_hot | stops: 15.04 GHz at VCTRL 1.5 V | 49 |
-| ff_cold | stops: 18.29 GHz at VCTRL 0 V | 42 |
-| ss_cold | not run | |
-| ff_hot | not run | |
+| tt | figures of section 6 | 317 |
+| ss_hot | stops: 15.07 GHz at VCTRL 1.5 V | |
+| ss_cold | stops: 16.82 GHz at VCTRL 1.5 V | |
+| ff_cold | stops: 18.29 GHz at VCTRL 0 V | |
+| ff_hot | stops: 17.26 GHz at VCTRL 0 V | |
 
-A run that trims in range takes 3 to 8 trim transients, so the longest is about 420 s, inside the 480 s target.
+A corner that stops runs only its trim transients (42 to 49 s in the development runs). A run that trims in range takes 3 to 8 trim transients, so the longest is about 420 s, inside the 480 s target.
 
 ## 8. Failures met
 
@@ -126,12 +126,12 @@ The failures below were met while the bench was written. Each is listed with its
 
 | Failure | Cause | Fix |
 |---------|-------|-----|
-| Signoff stops with "the netlist holds no subcircuit hyatune_driver" | the bench's `cell` names only `hyatune_core`, so `$SIGNOFF_NETLIST` holds only the core | the configuration must list all five blocks in the bench's `cell`; still open |
+| Signoff stops with "the netlist holds no subcircuit hyatune_driver" | the bench's `cell` names only `hyatune_core`, so `$SIGNOFF_NETLIST` holds only the core | the configuration lists all five blocks in the bench's `cell` |
 | One injection run sat latched at v(colp) - v(coln) = +0.54 V from 80 ps on, and its crossings did not pair | not found: ten reruns of the same deck oscillated, and an operating point with the collectors set near that state returned to the balanced one | every injection run must oscillate within 1% of the trimmed frequency, or the bench stops |
 | Phase steps of 0.5 rad at `bfp`, injection phases bunched | 1 fC on a few fF is not small | 0.05 fC at `bfp` |
 | First full run with the real blocks took 579 s of CPU | MOS devices in the converter and bias cell | 16 injections, 2 ns settling, 3 ns trim runs from inside the range, linearity on 8 injections |
 | Linearity read 4.9% at `colp` | the doubled run's larger accumulated phase puts its injections at other phases | compare at the same phases by interpolating the single run's ISF |
 | `.noise` values missing | a noise run over several frequencies leaves the integrated plot current | refer to the spectral plots by name (`noise1`, `noise3`) |
-| 17 GHz out of range at ss_hot and ff_cold | the whole circuit spans 12.99 to 15.04 GHz at ss_hot and 18.29 GHz upward at ff_cold | none in the bench; the row stays unmet at those corners |
+| 17 GHz out of range at every corner but tt | the whole circuit spans 12.1 to 15.1 GHz at ss_hot, 12.9 to 16.8 GHz at ss_cold and starts at 18.3 and 17.3 GHz at ff_cold and ff_hot | none in the bench; the row stays unmet at those corners |
 
 Before the blocks existed the bench was developed on stand-ins of `hyatune_vi`, `hyatune_mirror` and `hyatune_bias` built from ideal sources, outside the project. Checks made there and not repeated on the real blocks: the superposition of two node ISFs matched a floating injection between `colp` and `bfp` within 0.1%, and a 0.25 ps maximum step changed the `bfp` ISF by 0.2%.
