@@ -2,6 +2,9 @@ Design failures
 ===============
 
 Each failure met while building the first cut is listed with its cause and its fix.
+Figures of failures 1, 2 and 4 come from scratch runs of the schematic with bench
+currents or ideal stand-ins for the bias blocks, which are not kept in the project; the
+others come from the project's benches on the schematic, as named.
 Notes written while building the control path, the bias and the measurement code are in
 the documents *Control path and bias notes*, *Phase-noise bench notes* and *Measurement
 notes*.

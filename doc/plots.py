@@ -32,6 +32,17 @@ def figure_values(path, pattern):
     return [float(value) for value in re.findall(pattern, text, re.M)]
 
 
+def finish(fig, axis, xlabel, title, name):
+    axis.axhspan(16.0, 18.0, color="0.9", label="16 to 18 GHz")
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(title)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    fig.tight_layout()
+    fig.savefig(OUT / name, dpi=90)
+
+
 # ------------------------------------------------------------------ curves
 def frequency_against_control():
     fig, axis = plt.subplots(figsize=(6, 4))
@@ -42,14 +53,7 @@ def frequency_against_control():
         if len(freqs) != 11 or len(levels) != 11:
             sys.exit(f"plots: {log} holds {len(freqs)} frequencies")
         axis.plot(levels, freqs, marker="o", markersize=3, label=corner)
-    axis.axhspan(16.0, 18.0, color="0.9", label="16 to 18 GHz")
-    axis.set_xlabel("VCTRL (V)")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title("sweep bench, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(OUT / "frequency_vs_control.png", dpi=90)
+    finish(fig, axis, "VCTRL (V)", "sweep bench, schematic", "frequency_vs_control.png")
 
 
 def loop_gain():
@@ -80,14 +84,8 @@ def core_tables():
         points = [(float(r["follower_ma"]), float(r["fosc_ghz"])) for r in rows
                   if r["corner"] == corner and r["tail_ma"] == "4.0" and float(r["fosc_ghz"]) > 0]
         axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
-    axis.axhspan(16.0, 18.0, color="0.9")
-    axis.set_xlabel("follower current (mA), tail 4.0 mA")
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title("core tables, bench currents, schematic")
-    axis.grid(True, alpha=0.3)
-    axis.legend(fontsize=8)
-    fig.tight_layout()
-    fig.savefig(OUT / "core_tables.png", dpi=90)
+    finish(fig, axis, "follower current (mA), tail 4.0 mA", "core tables, bench currents, schematic",
+           "core_tables.png")
 
 
 if __name__ == "__main__":

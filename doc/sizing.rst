@@ -25,6 +25,9 @@ for (section 5 of the architecture assumes +21% and -20%).
 2. Trial sizings
 ----------------
 
+The figures of this section come from scratch AC and transient runs of the schematic
+core with ideal bench currents, which are not kept in the project.
+
 With the plan's first sizes (pair Nx = 6 a side, no R_B) the loop crossed 180 degrees
 between 45 and 70 GHz. Loading the collectors with the driver's input brought it to
 30 to 37 GHz, and a series rppd R_B of 1 to 2 kOhm in each follower base to 20 to 30 GHz.
