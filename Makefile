@@ -6,9 +6,12 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-DECKS   := benches/startup.sp
+comma   := ,
+DECKS   := benches/osc.sp benches/sweep.sp benches/loop.sp benches/startup.sp benches/finesweep.sp
+LONG    := benches/long.toml
 
-.PHONY: main test pytest signoff probes probes-check tables oppoint dcsweep constant-ibias no-imbalance clean
+.PHONY: main test pytest signoff layout layout-png probes probes-check tables oppoint dcsweep constant-ibias no-imbalance \
+	finesweep mismatch clean
 
 # whole circuit at the typical corner: frequency range, supply power, output power
 main:
@@ -20,11 +23,19 @@ test: probes-check pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# drawn cells into build/layout, and their pictures in doc (klayout's Python)
+layout:
+	$(PYTHON) layout/draw_cells.py
+
+layout-png: layout
+	$${PYTHON_EXE:-python3} layout/render_png.py build/layout/hyatune_core.gds doc/layout_core.png
+	$${PYTHON_EXE:-python3} layout/render_png.py build/layout/hyatune_mirror.gds doc/layout_mirror.png --width 800
 
 # generated probe sections of the benches
 probes:
@@ -51,14 +62,34 @@ dcsweep:
 # coverage with IBIAS held at 100 uA, failures recorded
 constant-ibias:
 	@mkdir -p build
-	@for corner in $(CORNERS); do \
-		signoff sim signoff/hyatune.toml osc --corner $$corner --samples 0 --at ibias_ptat=0; \
-	done 2>&1 | tee build/constant_ibias.txt
+	-signoff sim signoff/hyatune.toml osc --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 \
+		--at ibias_ptat=0 --out build/constant_ibias -j 2 2>&1 | tee build/constant_ibias.txt
 
-# start-up with the imbalance resistor left open
+# start-up with the imbalance resistor left open, failures recorded
 no-imbalance:
 	@mkdir -p build
-	signoff sim signoff/hyatune.toml startup --corner tt --at imbalance_mv=0 2>&1 | tee build/no_imbalance.txt
+	-signoff sim signoff/hyatune.toml startup --corner tt --samples 0 --at imbalance_mv=0 \
+		--out build/no_imbalance -j 2 2>&1 | tee build/no_imbalance.txt
+
+# frequency along a slow control ramp at every corner, largest step between 10 mV bins
+finesweep:
+	@mkdir -p build/finesweep
+	signoff sim $(LONG) finesweep --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 \
+		--out build/finesweep/runs -j 2 > build/finesweep/summary.txt 2>&1; \
+		status=$$?; cat build/finesweep/summary.txt; exit $$status
+	@for run in build/finesweep/runs/spec/finesweep/*/; do \
+		cp $$run/finesweep.csv build/finesweep/$$(basename $$run).csv || exit 1; \
+	done
+
+# Frequency spread under the 30 mismatch samples at tt, both ends of the control range.
+# signoff sim exits non-zero because fmin and fmax are judged at both ends here, so
+# mismatch.py checks instead that every sample printed its frequency.
+mismatch:
+	@mkdir -p build/mismatch
+	-signoff sim signoff/hyatune.toml osc --corner tt --samples 30 --at vctrl=0,1.5 \
+		--out build/mismatch/runs -j 2 > build/mismatch/sim.txt 2>&1
+	$(PYTHON) benches/mismatch.py build/mismatch/runs --samples 30 --csv build/mismatch/spread.csv \
+		> build/mismatch/summary.txt; status=$$?; cat build/mismatch/summary.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -38,13 +38,13 @@ def main():
     print(f"phase_deg = {phase:.3f}")
     print(f"power_mw = {supply_mw:.3f}")
 
-    # tail current over one period at each end of the window, to show it has settled
-    tail_time, (tail,) = readers.read_wrdata(folder / "osc_tail.txt", 1)
+    # tail currents over one period at each end of the window, to show they have settled
+    tail_time, tails = readers.read_wrdata(folder / "osc_tail.txt", 2)
     period = 1.0 / freq
-    for name, begin in (("start", start), ("end", STOP - period)):
-        keep = (tail_time >= begin) & (tail_time <= begin + period)
-        print(f"tail_{name}_ma = {1e3 * measure.mean_over(tail_time[keep], tail[keep]):.4f}")
-
+    for pair, tail in zip("ab", tails):
+        for name, begin in (("start", start), ("end", STOP - period)):
+            keep = (tail_time >= begin) & (tail_time <= begin + period)
+            print(f"tail_{pair}_{name}_ma = {1e3 * measure.mean_over(tail_time[keep], tail[keep]):.4f}")
 
 if __name__ == "__main__":
     try:

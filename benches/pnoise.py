@@ -23,7 +23,7 @@ MAX_STEP        = "0.5p"
 # ------------------------------------------------------------------ trim
 VCTRL_LOW         = 0.0
 VCTRL_HIGH        = 1.5
-TRIM_START        = (0.5, 1.0)
+TRIM_START        = (0.6, 0.9)
 TRIM_STEPS        = 6
 TRIM_TOLERANCE_HZ = 5e6
 TRIM_STOP         = 3e-9
@@ -31,15 +31,11 @@ TRIM_WINDOW       = 1.5e-9
 IMBALANCE_V       = 1e-3
 IMBALANCE_PROBE   = 100e-6
 
-# ------------------------------------------------------------------ sensitivities
-TAIL_STEP     = 40e-6
-FOLLOWER_STEP = 20e-6       # added to each sink
-
 # ------------------------------------------------------------------ injection
 SETTLE                 = 2e-9
-PHASES                 = 16
-CHECK_PHASES           = 8
-CYCLES_APART           = 8
+PHASES                 = 12
+CHECK_ROUNDS           = 2
+CYCLES_APART           = 6
 WINDOW_CYCLES          = 3
 PULSE_EDGE             = 0.2e-12
 PULSE_WIDTH            = 0.4e-12
@@ -47,15 +43,25 @@ LINEARITY_LIMIT        = 0.10
 SETTLED                = 0.02
 REFERENCE_TOLERANCE_HZ = 20e6
 GRID                   = 720
+SWEEP_FROM             = 0.5
+SWEEP_TO               = 1.0
 HARMONICS              = 4
 
+# nets of the bench on the ports of hyatune, in order
+BENCH_NETS = ("vcc", "0", "vctrl", "ibias", "outp", "outn")
+
 # Charge per injection, small enough that doubling it moves the ISF by a few percent.
-# bfp carries only a few fF, bootstrapped by the follower, so it takes a twentieth.
+# The follower bases carry only a few fF, bootstrapped by the follower, so they take a twentieth.
+# The tails are the least sensitive nodes, and 1 fC there moved the phase too little to
+# read against the simulator's own scatter, so they take three times as much.
 INJECTIONS = {
-    "colp": 1e-15,
-    "bfp":  0.05e-15,
-    "fop":  1e-15,
-    "tail": 1e-15,
+    "colp":  1e-15,
+    "bfa":   0.05e-15,
+    "bfb":   0.05e-15,
+    "fap":   1e-15,
+    "fbp":   1e-15,
+    "taila": 3e-15,
+    "tailb": 3e-15,
 }
 
 
@@ -65,36 +71,47 @@ def say(text):
 
 # ------------------------------------------------------------------ topology
 class Topology:
-    """Nets and devices of the core and driver, found from their connections."""
+    """Nets and devices of the two-path core and the driver, found from their connections."""
 
     def __init__(self, netlist_text, parent_text):
         top_ports, top = pnoise.subcircuit(parent_text, "hyatune")
         core_ports, core = pnoise.subcircuit(netlist_text, "hyatune_core")
         driver_ports, driver = pnoise.subcircuit(netlist_text, "hyatune_driver")
         self.blocks = [one for one in top if one.model in ("hyatune_vi", "hyatune_bias", "hyatune_mirror")]
+        if {one.model for one in self.blocks} != {"hyatune_vi", "hyatune_bias", "hyatune_mirror"}:
+            raise pnoise.MeasurementFailed("hyatune lacks one of hyatune_vi, hyatune_bias, hyatune_mirror")
         self.top_ports = top_ports
         core_instance = self._one(top, "hyatune_core")
         driver_instance = self._one(top, "hyatune_driver")
-        self.core_path = f"xdut.{core_instance.name}"
-        self.core_nets = dict(zip(core_ports, core_instance.nodes))
         if len(core_ports) != len(core_instance.nodes):
             raise pnoise.MeasurementFailed("hyatune_core has other ports than its instance in hyatune")
+        self.core_path = f"xdut.{core_instance.name}"
+        self.core_nets = dict(zip(core_ports, core_instance.nodes))
+        for inner, outer in (("inpa", "fap"), ("inpb", "fbp"), ("ccp", "colp")):
+            if self.core_nets[inner] != self.core_nets[outer]:
+                raise pnoise.MeasurementFailed(f"hyatune does not join {inner} to {outer}")
 
         npn = [one for one in core if one.model == "npn13g2"]
         rppd = [one for one in core if one.model == "rppd"]
-        self.pair = [one for one in npn if one.nodes[1] == "inp" and one.nodes[2] == "itail"]
-        pair_collectors = {one.nodes[0] for one in self.pair}
-        self.cascode = [one for one in npn if one.nodes[0] == "colp" and one.nodes[2] in pair_collectors]
+        self.pairs, self.followers, self.base_resistors = {}, {}, {}
+        for path, base, tail, output in (("a", "inpa", "itaila", "fap"), ("b", "inpb", "itailb", "fbp")):
+            self.pairs[path] = [one for one in npn if one.nodes[1] == base and one.nodes[2] == tail]
+            self.followers[path] = [one for one in npn if one.nodes[0] == "vcc" and one.nodes[2] == output]
+            bases = {one.nodes[1] for one in self.followers[path]}
+            if len(bases) != 1:
+                raise pnoise.MeasurementFailed(f"no single follower base behind {output}")
+            self.base_resistors[path] = [one for one in rppd if set(one.nodes[:2]) == {"colp", *bases}]
+            setattr(self, f"follower_base_{path}", bases.pop())
+        collectors = {one.nodes[0] for path in "ab" for one in self.pairs[path]}
+        self.cascode = [one for one in npn if one.nodes[0] == "ccp" and one.nodes[2] in collectors]
+        self.cascode_bases = [one for one in npn if one.nodes[1] == "vcas"]
         self.loads = [one for one in rppd if set(one.nodes[:2]) == {"vcc", "colp"}]
-        self.base_resistors = [one for one in rppd if "colp" in one.nodes[:2] and "vcc" not in one.nodes[:2]]
-        follower_bases = {node for one in self.base_resistors for node in one.nodes[:2]} - {"colp"}
-        self.followers = [one for one in npn if one.nodes[1] in follower_bases and one.nodes[2] == "fop"]
-        if len(follower_bases) != 1:
-            raise pnoise.MeasurementFailed("no single follower base net behind the base resistors")
-        self.follower_base = follower_bases.pop()
-        for role in ("pair", "cascode", "loads", "base_resistors", "followers"):
-            if not getattr(self, role):
-                raise pnoise.MeasurementFailed(f"no {role.replace('_', ' ')} found in hyatune_core")
+        for role, found in (("pair A", self.pairs["a"]), ("pair B", self.pairs["b"]),
+                            ("fast follower", self.followers["a"]), ("slow follower", self.followers["b"]),
+                            ("R_BF", self.base_resistors["a"]), ("R_BS", self.base_resistors["b"]),
+                            ("cascode", self.cascode), ("load", self.loads)):
+            if not found:
+                raise pnoise.MeasurementFailed(f"no {role} found in hyatune_core")
 
         self.driver_path = f"xdut.{driver_instance.name}"
         self.driver_nets = dict(zip(driver_ports, driver_instance.nodes))
@@ -102,17 +119,14 @@ class Topology:
         self.driver_tail = [one for one in driver if one.model == "npn13g2" and one.nodes[1] == "bdrv"]
         if not self.driver_inputs or not self.driver_tail or "bdrv" not in driver_ports:
             raise pnoise.MeasurementFailed("no input pair or tail found in hyatune_driver")
-        self.cascode_bases = [one for one in npn if one.nodes[1] == "vcas"]
-
-        # control path: the converter and reference A, the diode on the span
         self.control_block = self._one(top, "hyatune_vi").name
-        mirror_name = self._one(top, "hyatune_mirror").name
-        _, mirror = pnoise.subcircuit(netlist_text, "hyatune_mirror")
-        reference = [one for one in mirror if one.model == "npn13g2" and one.nodes[0] == one.nodes[1] == "ispan"]
-        emitters = {one.nodes[2] for one in reference}
-        degeneration = [one for one in mirror if one.model == "rppd" and emitters & set(one.nodes[:2])]
-        self.control_devices = ([f"q.{mirror_name}.{one.name}.qnpn13g2" for one in reference] +
-                                [f"n.{mirror_name}.{one.name}.nr1" for one in degeneration])
+
+        # p-side devices whose shot noise is weighted by their current over the cycle
+        self.weighted = {"paira": self.pairs["a"], "pairb": self.pairs["b"],
+                         "followera": self.followers["a"], "followerb": self.followers["b"]}
+        for group, devices in self.weighted.items():
+            if len({(one.nodes, one.params) for one in devices}) != 1:
+                raise pnoise.MeasurementFailed(f"the {group} devices differ in nets or sizes")
 
     @staticmethod
     def _one(instances, model):
@@ -122,10 +136,13 @@ class Topology:
         return found[0]
 
     def node(self, net):
-        """Top-level name of a core net, through the parent where it is a port."""
-        if net in self.core_nets:
-            return f"xdut.{self.core_nets[net]}"
-        return f"{self.core_path}.{net}"
+        """Bench name of a core net, through the parent and the bench where it is a port."""
+        if net not in self.core_nets:
+            return f"{self.core_path}.{net}"
+        outer = self.core_nets[net]
+        if outer in self.top_ports:
+            return dict(zip(self.top_ports, BENCH_NETS))[outer]
+        return f"xdut.{outer}"
 
     def transistor(self, instance, block="core"):
         path = self.core_path if block == "core" else self.driver_path
@@ -136,8 +153,9 @@ class Topology:
 
     @property
     def injected(self):
-        return {"colp": self.node("colp"), "bfp": self.node(self.follower_base),
-                "fop": self.node("inp"), "tail": self.node("itail")}
+        return {"colp": self.node("colp"), "bfa": self.node(self.follower_base_a),
+                "bfb": self.node(self.follower_base_b), "fap": self.node("inpa"), "fbp": self.node("inpb"),
+                "taila": self.node("itaila"), "tailb": self.node("itailb")}
 
 
 # ------------------------------------------------------------------ transient helpers
@@ -153,19 +171,27 @@ def oscillation(corner, name, vctrl, imbalance, extra=""):
     return measure.frequency(time, vd, start=TRIM_STOP - TRIM_WINDOW, stop=TRIM_STOP)
 
 
-def imbalance_current(corner, topology):
-    """Bench current into the pair input that moves it by 1 mV at the operating point."""
-    fop = topology.node("inp")
-    deck = (pnoise.circuit(corner, "imbalance", 0.5 * (VCTRL_LOW + VCTRL_HIGH), 0.0) +
-            f"iprobe 0 {fop} dc 0\n" +
-            pnoise.control("op", f"let v_open = v({fop})", "print v_open", f"alter iprobe dc = {IMBALANCE_PROBE:g}",
-                           "op", f"let v_probed = v({fop})", "print v_probed"))
+def imbalance_currents(corner, topology):
+    """Bench currents into both pair inputs that move each by 1 mV at the operating point."""
+    nets = {"fap": topology.node("inpa"), "fbp": topology.node("inpb")}
+    # each operating point makes a new plot, so every value is printed at once
+    lines = ["op"] + [f"let v_open_{key} = v({net})" for key, net in nets.items()]
+    lines += [f"print v_open_{key}" for key in nets]
+    for key, net in nets.items():
+        lines += [f"alter iprobe_{key} dc = {IMBALANCE_PROBE:g}", "op", f"let v_probed_{key} = v({net})",
+                  f"print v_probed_{key}", f"alter iprobe_{key} dc = 0"]
+    probes = "".join(f"iprobe_{key} 0 {net} dc 0\n" for key, net in nets.items())
+    deck = (pnoise.circuit(corner, "imbalance", 0.5 * (VCTRL_LOW + VCTRL_HIGH), {}) + probes +
+            pnoise.control(*lines))
     log = pnoise.run(deck, corner.folder / "imbalance")
-    values = pnoise.printed(log, ["v_open", "v_probed"])
-    rout = (values["v_probed"] - values["v_open"]) / IMBALANCE_PROBE
-    if not 1.0 < rout < 1e5:
-        raise pnoise.MeasurementFailed(f"pair input resistance {rout:.3g} Ohm is implausible")
-    return IMBALANCE_V / rout
+    values = pnoise.printed(log, [f"v_{kind}_{key}" for key in nets for kind in ("open", "probed")])
+    currents = {}
+    for key, net in nets.items():
+        resistance = (values[f"v_probed_{key}"] - values[f"v_open_{key}"]) / IMBALANCE_PROBE
+        if not 1.0 < resistance < 1e5:
+            raise pnoise.MeasurementFailed(f"pair input resistance {resistance:.3g} Ohm at {net} is implausible")
+        currents[net.removeprefix("xdut.")] = IMBALANCE_V / resistance
+    return currents
 
 
 # ------------------------------------------------------------------ trim
@@ -208,10 +234,9 @@ def trim(corner, imbalance):
         freq = evaluate(vctrl)
     else:
         raise pnoise.MeasurementFailed(f"trim left {freq / 1e9:.4f} GHz after {TRIM_STEPS} steps")
-    points = list(points.items())
 
     # slope from the two points nearest the target
-    near = sorted(points, key=lambda point: abs(point[1] - TARGET_HZ))[:2]
+    near = sorted(points.items(), key=lambda point: abs(point[1] - TARGET_HZ))[:2]
     kvco = (near[0][1] - near[1][1]) / (near[0][0] - near[1][0])
     return vctrl, freq, kvco
 
@@ -220,22 +245,25 @@ def trim(corner, imbalance):
 def operating_point(corner, topology, vctrl, imbalance):
     """Device currents, resistor values and the nets that the noise deck holds, at the trimmed point."""
     wanted = {}
-    for side, instances in (("pair", topology.pair), ("cascode", topology.cascode),
-                            ("follower", topology.followers)):
+    groups = [(f"pair{path}", topology.pairs[path]) for path in "ab"]
+    groups += [(f"follower{path}", topology.followers[path]) for path in "ab"]
+    groups += [("cascode", topology.cascode)]
+    for role, instances in groups:
         for index, one in enumerate(instances):
             device = topology.transistor(one)
-            wanted[f"{side}_ic_{index}"] = f"@{device}[ic]"
-            wanted[f"{side}_ib_{index}"] = f"@{device}[ib]"
+            wanted[f"{role}_ic_{index}"] = f"@{device}[ic]"
+            wanted[f"{role}_ib_{index}"] = f"@{device}[ib]"
     for index, one in enumerate(topology.cascode_bases):
         wanted[f"vcas_ib_{index}"] = f"@{topology.transistor(one)}[ib]"
     for index, one in enumerate(topology.driver_inputs):
         wanted[f"driver_ib_{index}"] = f"@{topology.transistor(one, 'driver')}[ib]"
     for index, one in enumerate(topology.driver_tail):
         wanted[f"bdrv_ib_{index}"] = f"@{topology.transistor(one, 'driver')}[ib]"
-    for role, instances in (("load", topology.loads), ("base", topology.base_resistors)):
+    resistors = [("load", topology.loads)] + [(f"base{path}", topology.base_resistors[path]) for path in "ab"]
+    for role, instances in resistors:
         for index, one in enumerate(instances):
             wanted[f"{role}_r_{index}"] = f"@{topology.resistor(one)}[r_dc]"
-    for net in ("itail", "inp", "inn"):
+    for net in ("itaila", "itailb", "inpa", "inna", "inpb", "innb"):
         wanted[f"v_{net}"] = f"v({topology.node(net)})"
 
     lines = ["op"] + [f"let {name} = {expression}" for name, expression in wanted.items()]
@@ -250,39 +278,38 @@ def operating_point(corner, topology, vctrl, imbalance):
     def parallel(prefix):
         return 1.0 / sum(1.0 / value for name, value in values.items() if name.startswith(prefix))
 
-    return {
-        "pair_ic": total("pair_ic_"), "pair_ib": total("pair_ib_"),
-        "cascode_ib": total("cascode_ib_"), "follower_ic": total("follower_ic_"),
-        "follower_ib": total("follower_ib_"), "driver_ib": total("driver_ib_"),
-        "vcas_load": total("vcas_ib_"), "bdrv_load": total("bdrv_ib_"),
-        "load_r": parallel("load_r_"), "base_r": parallel("base_r_"),
-        "v_tail": values["v_itail"], "v_fop": values["v_inp"], "v_fon": values["v_inn"],
-    }
-
-
-# ------------------------------------------------------------------ frequency sensitivity
-def sensitivities(corner, topology, vctrl, imbalance, base_freq):
-    """Frequency against tail and follower-sink current, from DC bench currents held through the run."""
-    tail = topology.node("itail")
-    fop, fon = topology.node("inp"), topology.node("inn")
-    f_tail = oscillation(corner, "k_tail", vctrl, imbalance, f"iktail {tail} 0 dc {TAIL_STEP:g}\n")
-    f_follower = oscillation(corner, "k_follower", vctrl, imbalance,
-                             f"ikfp {fop} 0 dc {FOLLOWER_STEP:g}\nikfn {fon} 0 dc {FOLLOWER_STEP:g}\n")
-    return (f_tail - base_freq) / TAIL_STEP, (f_follower - base_freq) / FOLLOWER_STEP
+    point = {name: total(f"{name}_") for name in
+             ("paira_ic", "paira_ib", "pairb_ic", "pairb_ib", "followera_ic", "followera_ib",
+              "followerb_ic", "followerb_ib", "cascode_ib", "driver_ib")}
+    point |= {"vcas_load": total("vcas_ib_"), "bdrv_load": total("bdrv_ib_"), "load_r": parallel("load_r_"),
+              "basea_r": parallel("basea_r_"), "baseb_r": parallel("baseb_r_")}
+    point |= {f"v_{net}": values[f"v_{net}"] for net in ("itaila", "itailb", "inpa", "inna", "inpb", "innb")}
+    return point
 
 
 # ------------------------------------------------------------------ bias and control noise
-def bias_noise(corner, topology, vctrl, freq, point, k_tail, k_follower):
+def bias_noise(corner, topology, vctrl, freq, point, sensitivity):
     """.noise of vi, bias and mirror, their outputs held at the core's operating point.
 
-    At 1 MHz the output is the frequency deviation itself, K_tail i_tail + K_follower (i_p + i_n) / 2,
-    so correlated noise in the three outputs adds as it does in the oscillator. The tail and sink
-    densities near the first harmonics feed the white part through the ISF.
+    At 1 MHz the output is the frequency deviation itself, the sum of each tail and sink current
+    times its sensitivity (Hz/A), so noise shared by the outputs (the converter, the references,
+    the bias cell) adds as it does in the oscillator. The densities of the two tails and of one
+    fast and one slow sink near the first harmonics feed the white part through the ISF.
     """
-    rename = dict(zip(topology.top_ports, ("vcc", "0", "vctrl", "ibias", "outp", "outn")))
+    rename = dict(zip(topology.top_ports, BENCH_NETS))
     blocks = "\n".join(f"{one.name} {' '.join(rename.get(node, node) for node in one.nodes)} {one.model}"
                        for one in topology.blocks)
-    nets = {node: topology.core_nets[port] for port, node in (("itail", "tail"), ("inp", "fop"), ("inn", "fon"))}
+    held = {"taila": "itaila", "tailb": "itailb", "fap": "inpa", "fan": "inna", "fbp": "inpb", "fbn": "innb"}
+    weights = {"taila": sensitivity["taila"], "tailb": sensitivity["tailb"],
+               "fap": sensitivity["fap"], "fan": sensitivity["fap"],
+               "fbp": sensitivity["fbp"], "fbn": sensitivity["fbp"]}
+    sources = "\n".join(f"v{key:<6} {topology.core_nets[port]} 0 dc {point[f'v_{port}']:.6f}"
+                        for key, port in held.items())
+    summing, previous = [], "0"
+    for index, key in enumerate(held):
+        node = "fm" if index == len(held) - 1 else f"fm{index}"
+        summing.append(f"hfm{index} {node} {previous} v{key} {weights[key]:.6g}")
+        previous = node
     deck = f"""* control and bias noise
 .include "{corner.header}"
 .include "{corner.netlist}"
@@ -299,31 +326,28 @@ bibias 0       ibias i = 100u*(temper+273.15)/300.15
 {blocks}
 
 * outputs held at the core's operating point
-vtail  {nets['tail']} 0 dc {point['v_tail']:.6f}
-vfop   {nets['fop']} 0 dc {point['v_fop']:.6f}
-vfon   {nets['fon']} 0 dc {point['v_fon']:.6f}
+{sources}
 ivcas  {topology.core_nets['vcas']} 0 dc {point['vcas_load']:.6g}
 ibdrv  {topology.driver_nets['bdrv']} 0 dc {point['bdrv_load']:.6g}
 
 * frequency deviation in Hz, and each output current
-hfm1   fm1 0   vtail {k_tail:.6g}
-hfm2   fm2 fm1 vfop  {k_follower / 2:.6g}
-hfm3   fm  fm2 vfon  {k_follower / 2:.6g}
-htail  ntail 0 vtail 1
-hsink  nsink 0 vfop  1
+{chr(10).join(summing)}
 """
-    harmonics = [f"{output}_{n + 1}" for output in ("tail", "sink") for n in range(HARMONICS)]
-    lines = ["op", "let tail_ma = -i(vtail) * 1e3", "let sink_ma = -i(vfop) * 1e3", "print tail_ma sink_ma"]
+    outputs = ("taila", "tailb", "fap", "fbp")
+    deck += "".join(f"hn{key} n{key} 0 v{key} 1\n" for key in outputs)
+    harmonics = [f"{output}_{n + 1}" for output in outputs for n in range(HARMONICS)]
+    lines = ["op"] + [f"let {key}_ma = -i(v{key}) * 1e3" for key in outputs]
+    lines.append("print " + " ".join(f"{key}_ma" for key in outputs))
     # each noise run over several frequencies leaves a spectral plot and an integrated one
-    for index, output in enumerate(("tail", "sink")):
+    for index, output in enumerate(outputs):
         lines.append(f"noise v(n{output}) vctl lin {HARMONICS} {freq:.6g} {HARMONICS * freq:.6g}")
         lines += [f"let {output}_{n + 1} = noise{2 * index + 1}.onoise_spectrum[{n}]" for n in range(HARMONICS)]
-        lines += [f"print {name}" for name in harmonics if name.startswith(output)]
+        lines += [f"print {name}" for name in harmonics if name.startswith(output + "_")]
     lines += ["noise v(fm) vctl dec 1 1e6 1e6 1", "print all"]
     deck += pnoise.control(*lines)
     log = pnoise.run(deck, corner.folder / "noise")
-    values = pnoise.printed(log, ["tail_ma", "sink_ma"] + harmonics)
-    say(f"noise deck sinks {values['tail_ma']:.3f} mA of tail and {values['sink_ma']:.3f} mA a follower")
+    values = pnoise.printed(log, [f"{key}_ma" for key in outputs] + harmonics)
+    say("noise deck sinks " + ", ".join(f"{values[f'{key}_ma']:.3f} mA at {key}" for key in outputs))
 
     # device totals, without their own mechanisms
     spectra = {}
@@ -344,77 +368,141 @@ hsink  nsink 0 vfop  1
 
     groups = {"ctrl": 0.0, "source": 0.0, "bias": 0.0}
     for name in devices:
-        control = f".{topology.control_block}." in f".{name}." or name in topology.control_devices
-        group = "source" if name == "rctl" else "ctrl" if control else "bias"
+        group = "source" if name == "rctl" else "ctrl" if f".{topology.control_block}." in f".{name}." else "bias"
         groups[group] += spectra[name] ** 2
-    tail = np.array([values[f"tail_{n + 1}"] for n in range(HARMONICS)]) ** 2
-    sink = np.array([values[f"sink_{n + 1}"] for n in range(HARMONICS)]) ** 2
-    return groups, tail, sink
+    densities = {key: np.array([values[f"{key}_{n + 1}"] for n in range(HARMONICS)]) ** 2 for key in outputs}
+    return groups, densities
 
 
 # ------------------------------------------------------------------ injection
 def injection_runs(corner, topology, vctrl, imbalance, period):
-    """Reference and injected transients; the ISF of each node in rad/C, and its change at twice the charge."""
+    """Reference and injected transients; the ISF of each node in rad/C, and its change at twice the charge.
+
+    Each node takes one run of PHASES injections. One more run injects twice the charge at every
+    node in turn, CHECK_ROUNDS times, and is compared with the single runs at the same phases.
+    """
     spacing = CYCLES_APART * period + period / PHASES
     charge_time = PULSE_WIDTH + PULSE_EDGE
+    nodes = list(topology.injected.items())
+
+    def source(index, node, amplitude, delay, repeat):
+        return (f"iinj{index} 0 {node} pulse(0 {amplitude:.6g} {delay:.9g} {PULSE_EDGE:g} {PULSE_EDGE:g} "
+                f"{PULSE_WIDTH:g} {repeat:.9g})\n")
 
     # The reference carries the same pulse into a dummy load, so that both runs break their steps alike.
-    def deck(name, node, charge, count):
-        target = node or "dummy"
-        amplitude = charge / charge_time if node else 1e-3
-        end = stops[count]
-        return (pnoise.circuit(corner, name, vctrl, imbalance) +
-                "rdummy dummy 0 1k\n" +
-                f"iinj 0 {target} pulse(0 {amplitude:.6g} {SETTLE:.6g} {PULSE_EDGE:g} {PULSE_EDGE:g} "
-                f"{PULSE_WIDTH:g} {spacing:.9g})\n" +
+    # It also writes the terminal voltages of the p-side devices for the weighting of their shot noise.
+    terminals = sorted({topology.node(net) for devices in topology.weighted.values() for net in devices[0].nodes[:3]})
+
+    def deck(name, sources, end, currents=False):
+        saves, lines = "", []
+        if currents:
+            saves = ".save " + " ".join(f"v({net})" for net in terminals) + "\n"
+            lines.append("wrdata terminals.txt " + " ".join(f"v({net})" for net in terminals))
+        return (pnoise.circuit(corner, name, vctrl, imbalance) + "rdummy dummy 0 1k\n" + sources + saves +
                 f".save v(xdut.colp) v(xdut.coln)\n.tran 0.5p {end:.9g} 0 {MAX_STEP}\n" +
                 pnoise.control("run", "set wr_singlescale", "set wr_vecnames",
-                               "let vd = v(xdut.colp) - v(xdut.coln)", "wrdata wave.txt vd"))
+                               "let vd = v(xdut.colp) - v(xdut.coln)", "wrdata wave.txt vd", *lines))
 
-    def wave(name, node, charge, count):
+    def wave(name, sources, end, currents=False):
         folder = corner.folder / name
-        pnoise.run(deck(name, node, charge, count), folder, ["wave.txt"])
+        pnoise.run(deck(name, sources, end, currents), folder, ["wave.txt"] + (["terminals.txt"] if currents else []))
         time, vd = pnoise.table(folder / "wave.txt", 2)
-        freq = measure.frequency(time, vd, start=SETTLE - 1e-9, stop=stops[count])
+        freq = measure.frequency(time, vd, start=SETTLE - 1e-9, stop=end)
         if abs(freq * period - 1) > 0.01:
             raise pnoise.MeasurementFailed(f"{name} ran at {freq / 1e9:.3f} GHz, not near the trimmed frequency")
         return time, vd
 
     starts = SETTLE + np.arange(PHASES) * spacing
     centres = starts + PULSE_EDGE + 0.5 * PULSE_WIDTH
-    stops = {count: SETTLE + count * spacing - 0.5 * period for count in (PHASES, CHECK_PHASES)}
-    reference = wave("isf_reference", None, 0.0, PHASES)
+    stop = SETTLE + PHASES * spacing - 0.5 * period
+    check_count = CHECK_ROUNDS * len(nodes)
+    check_stop = SETTLE + check_count * spacing - 0.5 * period
+    reference = wave("isf_reference", source(0, "dummy", 1e-3, SETTLE, spacing), max(stop, check_stop), True)
     time, vd = reference
     first = measure.amplitude(time, vd, start=SETTLE - WINDOW_CYCLES * period, stop=SETTLE)
-    last = measure.amplitude(time, vd, start=stops[PHASES] - WINDOW_CYCLES * period, stop=stops[PHASES])
+    last = measure.amplitude(time, vd, start=stop - WINDOW_CYCLES * period, stop=stop)
     if abs(first / last - 1) > SETTLED:
         raise pnoise.MeasurementFailed(f"amplitude still moved {abs(first / last - 1) * 100:.1f}% after {SETTLE * 1e9:g} ns")
-    f_reference = measure.frequency(time, vd, start=SETTLE, stop=stops[PHASES])
+    f_reference = measure.frequency(time, vd, start=SETTLE, stop=stop)
 
-    isf, linearity = {}, {}
-    for key, net in topology.injected.items():
+    isf = {}
+    for key, net in nodes:
         charge = INJECTIONS[key]
-        injected = wave(f"isf_{key}", net, charge, PHASES)
-        phases, steps = pnoise.injection_steps(reference, injected, centres, starts, stops[PHASES], period,
-                                               WINDOW_CYCLES)
+        injected = wave(f"isf_{key}", source(0, net, charge / charge_time, SETTLE, spacing), stop)
+        phases, steps = pnoise.injection_steps(reference, injected, centres, starts, stop, period, WINDOW_CYCLES)
         isf[key] = (phases, measure.isf_from_injection(phases, steps, charge, 1.0))
-
-        # the first injections again at twice the charge
-        doubled = wave(f"isf_{key}_double", net, 2 * charge, CHECK_PHASES)
-        check_phases, check = pnoise.injection_steps(reference, doubled, centres[:CHECK_PHASES],
-                                                     starts[:CHECK_PHASES], stops[CHECK_PHASES], period,
-                                                     WINDOW_CYCLES)
-        expected = pnoise.on_grid(phases, steps, check_phases)
-        linearity[key] = math.sqrt(np.mean(np.square(check / 2)) / np.mean(np.square(expected))) - 1
         say(f"injection at {net}, {charge * 1e15:.3g} fC: rms {isf[key][1].rms * 1e-12:.3f} rad/pC, "
-            f"mean {isf[key][1].dc * 1e-12:.3f} rad/pC, {linearity[key] * 100:+.2f}% at twice the charge")
-    return isf, linearity, f_reference
+            f"mean {isf[key][1].dc * 1e-12:.3f} rad/pC")
+
+    # every node at twice its charge, one after another, CHECK_ROUNDS times
+    sources = "".join(source(index, net, 2 * INJECTIONS[key] / charge_time, SETTLE + index * spacing,
+                             len(nodes) * spacing) for index, (key, net) in enumerate(nodes))
+    doubled = wave("isf_double", sources, check_stop)
+    check_starts = SETTLE + np.arange(check_count) * spacing
+    check_phases, check = pnoise.injection_steps(reference, doubled, check_starts + PULSE_EDGE + 0.5 * PULSE_WIDTH,
+                                                 check_starts, check_stop, period, WINDOW_CYCLES)
+    linearity = {}
+    for index, (key, _) in enumerate(nodes):
+        mine = slice(index, check_count, len(nodes))
+        phases, found = isf[key]
+        expected = pnoise.on_grid(phases, found.gamma * INJECTIONS[key], check_phases[mine])
+        # the change is taken against the ISF's own rms, so that a point near a zero of the
+        # ISF does not read as a large relative change
+        change = math.sqrt(np.mean(np.square(check[mine] / 2 - expected)))
+        linearity[key] = change / (found.rms * INJECTIONS[key])
+        say(f"{key}: {linearity[key] * 100:.2f}% of the rms step at twice the charge")
+
+    data = pnoise.table(corner.folder / "isf_reference" / "terminals.txt", 1 + len(terminals))
+    voltages = {net: pnoise.periodic_mean(reference, data[0], column, SETTLE, stop, GRID)
+                for net, column in zip(terminals, data[1:])}
+    return isf, linearity, f_reference, quasi_static(corner, topology, voltages)
+
+
+def quasi_static(corner, topology, voltages):
+    """Collector and base current of each p-side group over the cycle, taken from a DC sweep of
+    its device at each instant's base-emitter voltage and the mean collector-emitter voltage.
+
+    The terminal currents of a transient carry the charging of the junctions too, which is not
+    shot noise, so the transport currents are read from the device's DC characteristic. The
+    sweep runs without self-heating: the junction's temperature follows the mean power, not
+    the cycle, and its offset scales the current by a constant that the weighting divides out.
+    """
+    sweep, lines, names = [], [f"dc vsweep {SWEEP_FROM} {SWEEP_TO} 0.002"], []
+    for group, devices in topology.weighted.items():
+        collector, base, emitter = (voltages[topology.node(net)] for net in devices[0].nodes[:3])
+        vce = float(np.mean(collector - emitter))
+        sweep += [f"x{group} c{group} b{group} 0 0 {devices[0].model} {' '.join(devices[0].params)} selft=0",
+                  f"vce{group} c{group} 0 dc {vce:.6f}", f"eb{group} b{group} 0 vsweep 0 1"]
+        names += [f"{group}_c", f"{group}_b"]
+        lines += [f"let {group}_c = @q.x{group}.qnpn13g2[ic]", f"let {group}_b = @q.x{group}.qnpn13g2[ib]"]
+    deck = (f"* npn13G2 characteristics\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
+            "vsweep vsweep 0 dc 0\n" + "\n".join(sweep) + "\n" +
+            pnoise.control(*lines, "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt " + " ".join(names)))
+    pnoise.run(deck, corner.folder / "characteristics", ["sweep.txt"])
+    table = pnoise.table(corner.folder / "characteristics" / "sweep.txt", 1 + len(names))
+    vbe, columns = table[0], dict(zip(names, table[1:]))
+
+    waveforms = {}
+    for group, devices in topology.weighted.items():
+        _, base, emitter = (voltages[topology.node(net)] for net in devices[0].nodes[:3])
+        drive = np.maximum(base - emitter, vbe[0])
+        if drive.max() > vbe[-1]:
+            raise pnoise.MeasurementFailed(f"{group}: base-emitter voltage passes the swept range")
+        for terminal in ("c", "b"):
+            waveforms[f"{group}_{terminal}"] = len(devices) * np.interp(drive, vbe, columns[f"{group}_{terminal}"])
+    return waveforms
 
 
 # ------------------------------------------------------------------ phase noise
 def white(name, sensitivity, psd):
     """A white current through an ISF given on the phase grid, in rad/C."""
     return measure.WhiteSource(name, float(np.sqrt(np.mean(np.square(sensitivity)))), psd, 1.0)
+
+
+def shot(name, sensitivity, waveform):
+    """Shot noise of a current that follows the cycle, through an ISF in rad/C, both sides."""
+    weighted, mean = pnoise.weighted_isf(sensitivity, waveform)
+    return white(name, weighted, 4 * CHARGE * mean)
 
 
 def harmonics(name, sensitivity, densities):
@@ -442,49 +530,71 @@ def main():
     topology = Topology(corner.netlist.read_text(), (ROOT / "cells" / "hyatune.sp").read_text())
     kt = 4 * BOLTZMANN * corner.kelvin
 
-    imbalance = imbalance_current(corner, topology)
-    say(f"imbalance of {imbalance * 1e6:.2f} uA into the pair input")
+    imbalance = imbalance_currents(corner, topology)
+    say("imbalance of " + ", ".join(f"{value * 1e6:.2f} uA into {net}" for net, value in imbalance.items()))
     vctrl, freq, kvco = trim(corner, imbalance)
     point = operating_point(corner, topology, vctrl, imbalance)
-    k_tail, k_follower = sensitivities(corner, topology, vctrl, imbalance, freq)
-    bias, tail_density, sink_density = bias_noise(corner, topology, vctrl, freq, point, k_tail, k_follower)
-    results, linearity, f_reference = injection_runs(corner, topology, vctrl, imbalance, 1.0 / freq)
+    results, linearity, f_reference, waveforms = injection_runs(corner, topology, vctrl, imbalance, 1.0 / freq)
     if abs(f_reference - TARGET_HZ) > REFERENCE_TOLERANCE_HZ:
         raise pnoise.MeasurementFailed(f"the reference ran at {f_reference / 1e9:.4f} GHz after the trim")
     worst = max(abs(value) for value in linearity.values())
     if worst > LINEARITY_LIMIT:
         raise pnoise.MeasurementFailed(f"the ISF changed {worst * 100:.1f}% when the charge doubled")
+
+    # A DC current I into a node drifts the phase at Gamma_dc I rad/s; a sink draws it out.
+    sensitivity = {key: -results[key][1].dc / (2 * np.pi) for key in ("taila", "tailb", "fap", "fbp")}
+    bias, densities = bias_noise(corner, topology, vctrl, freq, point, sensitivity)
     isf = {key: pnoise.on_grid(phases, found.gamma, GRID) for key, (phases, found) in results.items()}
-    say(f"from the ISF means, {-results['tail'][1].dc / (2e12 * np.pi):.3f} GHz/mA of tail and "
-        f"{-results['fop'][1].dc / (1e12 * np.pi):.3f} GHz/mA of follower current")
-    colp, bfp, fop, tail = isf["colp"], isf["bfp"], isf["fop"], isf["tail"]
+    colp, bfa, bfb, fap, fbp = (isf[key] for key in ("colp", "bfa", "bfb", "fap", "fbp"))
+    taila, tailb = isf["taila"], isf["tailb"]
 
     # core, each density doubled for the two sides
     groups = {
-        "core_load":     [white("load", colp, 2 * kt / point["load_r"])],
-        "core_base":     [white("base", colp - bfp, 2 * kt / point["base_r"])],
-        "core_pair":     [white("pair_collector", colp - tail, 4 * CHARGE * point["pair_ic"]),
-                          white("pair_base", fop - tail, 4 * CHARGE * point["pair_ib"])],
-        "core_cascode":  [white("cascode_base", colp, 4 * CHARGE * point["cascode_ib"])],
-        "core_follower": [white("follower_collector", fop, 4 * CHARGE * point["follower_ic"]),
-                          white("follower_base", bfp - fop, 4 * CHARGE * point["follower_ib"])],
-        "tail_fm":       [frequency_noise("bias", bias["bias"])],
-        "tail_white":    harmonics("tail", tail, tail_density) + harmonics("sink", fop, 2 * sink_density),
-        "ctrl":          [frequency_noise("ctrl", bias["ctrl"])],
-        "source":        [frequency_noise("source", bias["source"])],
-        "driver":        [white("driver_base", colp, 4 * CHARGE * point["driver_ib"])],
+        "core_load":      [white("load", colp, 2 * kt / point["load_r"])],
+        "core_base_fast": [white("base_fast", colp - bfa, 2 * kt / point["basea_r"])],
+        "core_base_slow": [white("base_slow", colp - bfb, 2 * kt / point["baseb_r"])],
+        "core_pair_a":    [white("pair_a_collector", colp - taila, 4 * CHARGE * point["paira_ic"]),
+                           white("pair_a_base", fap - taila, 4 * CHARGE * point["paira_ib"])],
+        "core_pair_b":    [white("pair_b_collector", colp - tailb, 4 * CHARGE * point["pairb_ic"]),
+                           white("pair_b_base", fbp - tailb, 4 * CHARGE * point["pairb_ib"])],
+        "core_cascode":   [white("cascode_base", colp, 4 * CHARGE * point["cascode_ib"])],
+        "core_follower_fast": [white("follower_fast_collector", fap, 4 * CHARGE * point["followera_ic"]),
+                               white("follower_fast_base", bfa - fap, 4 * CHARGE * point["followera_ib"])],
+        "core_follower_slow": [white("follower_slow_collector", fbp, 4 * CHARGE * point["followerb_ic"]),
+                               white("follower_slow_base", bfb - fbp, 4 * CHARGE * point["followerb_ib"])],
+        "tail_fm":        [frequency_noise("bias", bias["bias"])],
+        "tail_white":     (harmonics("tail_a", taila, densities["taila"]) +
+                           harmonics("tail_b", tailb, densities["tailb"]) +
+                           harmonics("sink_fast", fap, 2 * densities["fap"]) +
+                           harmonics("sink_slow", fbp, 2 * densities["fbp"])),
+        "ctrl":           [frequency_noise("ctrl", bias["ctrl"])],
+        "source":         [frequency_noise("source", bias["source"])],
+        "driver":         [white("driver_base", colp, 4 * CHARGE * point["driver_ib"])],
     }
+    stationary = total([source for sources in groups.values() for source in sources])
+
+    # the same shot noise with each density following its device's current over the cycle
+    w = waveforms
+    groups["core_pair_a"] = [shot("pair_a_collector", colp - taila, w["paira_c"]),
+                             shot("pair_a_base", fap - taila, w["paira_b"])]
+    groups["core_pair_b"] = [shot("pair_b_collector", colp - tailb, w["pairb_c"]),
+                             shot("pair_b_base", fbp - tailb, w["pairb_b"])]
+    groups["core_follower_fast"] = [shot("follower_fast_collector", fap, w["followera_c"]),
+                                    shot("follower_fast_base", bfa - fap, w["followera_b"])]
+    groups["core_follower_slow"] = [shot("follower_slow_collector", fbp, w["followerb_c"]),
+                                    shot("follower_slow_base", bfb - fbp, w["followerb_b"])]
     levels = {name: total(sources) for name, sources in groups.items()}
     every = [source for sources in groups.values() for source in sources]
     levels["core"] = total([source for name, sources in groups.items() if name.startswith("core") for source in sources])
     levels["tail"] = total(groups["tail_fm"] + groups["tail_white"])
 
-    figures = {"l1m_dbc": total(every)}
-    order = ["core", "tail", "ctrl", "source", "driver", "core_load", "core_base", "core_pair", "core_cascode",
-             "core_follower", "tail_fm", "tail_white"]
+    figures = {"l1m_dbc": total(every), "l1m_stationary_dbc": stationary}
+    order = ["core", "tail", "ctrl", "source", "driver", "core_load", "core_base_fast", "core_base_slow",
+             "core_pair_a", "core_pair_b", "core_cascode", "core_follower_fast", "core_follower_slow",
+             "tail_fm", "tail_white"]
     figures |= {f"l1m_{name}_dbc": levels[name] for name in order}
-    figures |= {"trim_vctrl_v": vctrl, "trim_freq_ghz": f_reference / 1e9, "kvco_ghz_v": kvco / 1e9,
-                "k_tail_ghz_ma": k_tail / 1e12, "k_follower_ghz_ma": k_follower / 1e12}
+    figures |= {"trim_vctrl_v": vctrl, "trim_freq_ghz": f_reference / 1e9, "kvco_ghz_v": kvco / 1e9}
+    figures |= {f"k_{key}_ghz_ma": value / 1e12 for key, value in sensitivity.items()}
     figures |= {f"gamma_rms_{key}": results[key][1].rms * 1e-12 for key in INJECTIONS}
     figures |= {"isf_linearity_pct": worst * 100}
     for name, value in figures.items():

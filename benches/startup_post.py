@@ -1,15 +1,13 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
 # startup_post.py
-# Start-up time and bias settling from the ramp run
+# Start-up time, bias settling and control kick
 # ------------------------------------------------------------------------------
 
 import math
 import os
 import pathlib
 import sys
-
-import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from hyatune import measure, readers  # noqa: E402
@@ -21,7 +19,7 @@ SETTLE_V = 10e-3
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    time, (outp, outn, supply, vcas) = readers.read_wrdata(folder / "startup.txt", 4)
+    time, (outp, outn, supply, vcas, vctrl, source) = readers.read_wrdata(folder / "startup.txt", 6)
     if time[-1] < STOP * 0.999:
         sys.exit(f"startup: run ended at {time[-1]:.4g} s, before {STOP:g} s")
 
@@ -33,19 +31,22 @@ def main():
         t90 = STOP + 1e-9
     print(f"t90_ns = {t90 * 1e9:.4f}")
 
-    # vcas settles when its drop below the supply, averaged over one period of the
-    # final frequency, stays within 10 mV of its final value
+    # The control kick is read against the source behind the 1 kOhm.
+    excursion, when = measure.largest_excursion(time, vctrl, source)
+    print(f"vctrl_excursion_v = {excursion:.4f}")
+    print(f"vctrl_excursion_at_ns = {when * 1e9:.4f}")
+
+    # Bias nodes settle when their mean over one period of the final frequency
+    # stays within 10 mV of its final value; the supply ramp is taken out of vcas.
     try:
         period = 1.0 / measure.frequency(time, outp - outn, start=STOP - FINAL)
     except measure.NoOscillation:
-        print("startup: no vcas settling time without a steady oscillation")
+        print("startup: no settling times without a steady oscillation")
         return
-    grid = np.arange(time[0], time[-1], period / 64)
-    drop = np.interp(grid, time, supply - vcas)
-    mean = np.convolve(drop, np.ones(64) / 64, mode="valid")
-    outside = np.abs(mean - mean[-1]) > SETTLE_V
-    settle = grid[np.where(outside)[0][-1] + 64] if outside.any() else grid[0]
-    print(f"vcas_settle_ns = {settle * 1e9:.4f}")
+    for name, value in (("vcas", supply - vcas), ("vctrl", vctrl - source)):
+        ends, means = measure.moving_mean(time, value, period)
+        settle = measure.settling_time(ends, means, SETTLE_V)
+        print(f"{name}_settle_ns = {settle * 1e9:.4f}")
 
 
 if __name__ == "__main__":

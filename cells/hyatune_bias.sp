@@ -1,73 +1,74 @@
 * ------------------------------------------------------------------------
 * hyatune_bias.sp
-* Reference, floor, converter, driver and cascode bias
+* Reference lines, floor, driver bias and cascode voltages
 * ------------------------------------------------------------------------
 
-.subckt hyatune_bias vcc gnd ibias ifloor bvi bdrv vcas vcasf
+.subckt hyatune_bias vcc gnd ibias vbp vbf vnf ifloor bdrv vcas vcasf
 
-* IBIAS reference, 100 uA at 27 C
-* 100 uA alone charged the mirror bases in 0.6 ns and let the cascode-bias
-* sinks stand off at 1.67 V during the ramp, so a small capacitor from VCC
-* lifts the line with the supply. A follower helper would set the reference
-* diode at two VBE, above the 1.5 V limit at ff_cold.
-xqr   ibias ibias er gnd  npn13G2 Nx=1
-xrr   er   gnd  gnd       rppd w=2u l=15.1u     ; 2 kOhm, 0.2 V
-xcr   vcc  ibias          cap_cmim w=4u l=4u    ; 26 fF, brings the line up with a 100 ps ramp
+* IBIAS reference
+xq0   ibias ibias e0  gnd npn13G2 Nx=1             ; 0.1 mA PTAT from the pin
+xr0   e0   gnd  gnd       rppd w=2u l=30.5u        ; 4.0 kOhm, 0.4 V against the diode's noise
 
-* converter feed, a resistor under the converter's own diode
-* A copy of IBIAS at 40 times carried the reference's noise into the span,
-* so the feed is set by a plain resistor instead.
-xrv   bvi  gnd  gnd       rppd w=20u l=30u      ; 400 Ohm, 4 mA at tt
+* PTAT p-channel line
+xq1   vbp  ibias e1  gnd  npn13G2 Nx=5             ; 0.5 mA, 5:1 with the same 0.4 V drop
+xr1   e1   gnd  gnd       rppd w=5u l=15.1u        ; 800 Ohm
+xmp0  vbp  vbp  sp0  vcc  sg13_hv_pmos w=250u l=0.5u ng=12 ; line diode
+xrp0  vcc  sp0  gnd       rppd w=5u l=7.42u        ; 400 Ohm, 0.2 V shared by every copy
+xcbp  vbp  gnd            cap_cmim w=40u l=40u     ; 2.4 pF to ground, follows VCC down the ramp
 
-* vcas, 0.23 V below VCC and bypassed to it
-xqc   cc   ibias ec  gnd  npn13G2 Nx=5          ; 5:1, 0.5 mA
-xrc   ec   gnd  gnd       rppd w=10u l=15.1u    ; 400 Ohm
-xqcc  vcas vcasf cc gnd   npn13G2 Nx=5          ; cascode, splits 2.4 V at ff
-xrca  vcc  vcas gnd       rppd w=10u l=17.4u    ; 460 Ohm
-xcca  vcc  vcas           cap_cmim w=13u l=13u  ; 0.25 pF, 0.12 ns with 460 Ohm
+* flat p-channel line, VBE over xrv
+xmpa  ca   vbp  spa  vcc  sg13_hv_pmos w=25u l=0.5u ng=1 ; 50 uA into the VBE loop
+xrpa  vcc  spa  gnd       rppd w=0.5u l=14.84u     ; 7.9 kOhm
+xrca2 ca   ca2  gnd       rppd w=0.5u l=38u        ; 20 kOhm, keeps xqa under 1.5 V in the ramp
+xqa   ca2  eb   gnd  gnd  npn13G2 Nx=1             ; VBE across xrv
+xqb   vbf  ca   eb   gnd  npn13G2 Nx=4             ; closes the loop, carries the line
+xrv   eb   gnd  gnd       rppd w=2u l=16.2u        ; 2.15 kOhm, 0.36 mA at 27 C
+xmf0  vbf  vbf  vcc  vcc  sg13_hv_pmos w=320u l=0.5u ng=16 ; line diode, no drop so copies track rppd
+xcbf  vbf  gnd            cap_cmim w=20u l=20u     ; 0.6 pF
 
-* vcasf, 0.75 V below VCC, tracks the follower emitters
-* The drop mixes a VBE current with a PTAT one so that it holds over temperature,
-* because the follower sinks and their cascodes share little more than 0.8 V at ss.
-xqx   cx   vbe2 ex  gnd   npn13G2 Nx=2          ; emitter sits one VBE up
-xrx   ex   gnd  gnd       rppd w=4u l=30.2u     ; 2 kOhm, 0.4 mA of VBE current
-xrxc  vcasf cx  gnd       rppd w=4u l=4.3u      ; 300 Ohm, keeps VCE under 1.5 V at ff
-xqf   cf   ibias ef  gnd  npn13G2 Nx=2          ; 2:1, PTAT share
-xrf   ef   gnd  gnd       rppd w=4u l=15.1u     ; 1 kOhm
-xrfc  vcasf cf  gnd       rppd w=4u l=45.9u     ; 3 kOhm, keeps VCE under 1.5 V at ff
-xrfa  vcc  vcasf gnd      rppd w=4u l=19.2u     ; 1.25 kOhm, 0.75 V splits the sink stack evenly
-xcfa  vcc  vcasf          cap_cmim w=8u l=8u    ; 0.1 pF
+* flat n line
+xmf1  vnf  vbf  vcc  vcc  sg13_hv_pmos w=320u l=0.5u ng=16 ; 1:1 copy
+xqf   vnf  vnf  ef   gnd  npn13G2 Nx=2
+xrf   ef   gnd  gnd       rppd w=4u l=8.5u         ; 570 Ohm, 0.2 V
 
-* p-channel mirror for the floor and the driver bias
-xqp   pg   ibias ep  gnd  npn13G2 Nx=5          ; 5:1, 0.5 mA keeps the gate node fast
-xrp   ep   gnd  gnd       rppd w=10u l=15.1u    ; 400 Ohm
-xmp0  pg   pg   sp0  vcc  sg13_hv_pmos w=80u l=0.5u ng=8     ; short gates settle fast
-xrp0  vcc  sp0  gnd       rppd w=5u l=11.3u     ; 600 Ohm, 0.3 V
-xmp1  ifloor pg sp1  vcc  sg13_hv_pmos w=96u l=0.5u ng=12    ; 6:5, 0.6 mA floor
-xrp1  vcc  sp1  gnd       rppd w=6u l=11.3u     ; 500 Ohm
-xmp2  bdrv pg   sp2  vcc  sg13_hv_pmos w=160u l=0.5u ng=16   ; 2:1, 1 mA for the driver
-xrp2  vcc  sp2  gnd       rppd w=10u l=11.3u    ; 300 Ohm
-xcpg  pg   gnd            cap_cmim w=16u l=16u  ; 0.4 pF, starts the gate near its bias
+* floor share of the follower-sink reference
+xmfl  ifloor vbp sfl vcc  sg13_hv_pmos w=30u l=0.5u ng=2 ; 60 uA PTAT, the span converter supplies the rest
+xrfl  vcc  sfl  gnd       rppd w=0.6u l=7.42u      ; 3.3 kOhm
 
-* two VBE for the vcasf follower, fed from VCC by a resistor
-* Hung from IBIAS instead, the follower's collector junction took the whole
-* bias current while VCC was still at 0 and the ramp would not start.
-xrs   vcc  vbe2 gnd       rppd w=2u l=34.3u     ; 4.5 kOhm, 0.2 mA, two VBE hardly move with it
-xqy1  vbe2 vbe2 y1  gnd   npn13G2 Nx=1
-xqy2  y1   y1   gnd gnd   npn13G2 Nx=1
+* driver tail reference
+* bdrv takes a flat current and a PTAT share, so the driver tail stays at 10 mA
+* or more at -20 C without running high at 85 C.
+xqdd  vbd  vnf  edd  gnd  npn13G2 Nx=1             ; 0.18 mA flat
+xrdd  edd  gnd  gnd       rppd w=2u l=8.5u         ; 1.14 kOhm
+xmdd  vbd  vbd  sdd  vcc  sg13_hv_pmos w=20u l=0.5u ng=1
+xrdd2 vcc  sdd  gnd       rppd w=1u l=4u           ; 1.1 kOhm
+xcbd  vbd  gnd            cap_cmim w=20u l=20u     ; 0.6 pF
+xmd1  bdrv vbd  sd1  vcc  sg13_hv_pmos w=97.3u l=0.5u ng=5 ; 0.88 mA flat
+xrd1  vcc  sd1  gnd       rppd w=4.87u l=4u        ; 230 Ohm
+xmd2  bdrv vbp  sd2  vcc  sg13_hv_pmos w=141u l=0.5u ng=7 ; 0.28 mA PTAT
+xrd2  vcc  sd2  gnd       rppd w=2.82u l=7.42u     ; 710 Ohm
+xqd   bdrv bdrv ed   gnd  npn13G2 Nx=1             ; driver reference, 10:1 to its tail
+xrd   ed   gnd  gnd       rppd w=10u l=15.3u       ; 400 Ohm, ten times the tail's 40 Ohm
+xcd   vcc  bdrv           cap_cmim w=6u l=6u       ; 0.05 pF
 
-* driver tail reference, 1:10 of the driver's tail
-xqd   bdrv bdrv ed  gnd   npn13G2 Nx=1          ; 1 mA per emitter like the tail
-xrd   ed   gnd  gnd       rppd w=10u l=15.3u    ; 400 Ohm, 10 x the tail's 40 Ohm
-xcd   vcc  bdrv           cap_cmim w=6u l=6u    ; 55 fF, the tail is on before the driver's VCE passes 1.5 V
+* vcas
+xrca  vcc  vcas gnd       rppd w=10u l=46u         ; 1.2 kOhm, 0.22 V below VCC
+xmcc  vcas vcasf cc  gnd  sg13_hv_nmos w=50u l=0.5u ng=2 ; takes the drop off the npn in the ramp
+xqcs  cc   vnf  ecs  gnd  npn13G2 Nx=1             ; 0.18 mA flat
+xrcs  ecs  gnd  gnd       rppd w=2u l=8.5u         ; 1.14 kOhm
+xcca  vcc  vcas           cap_cmim w=13u l=13u     ; 0.25 pF bypass to VCC
 
-* estimated wire loads
-xcw1  bvi  gnd  cparasitic c=20f                ; long run to the converter
-xcw2  ifloor gnd cparasitic c=15f               ; run to the mirror
-xcw3  bdrv gnd  cparasitic c=15f                ; run to the driver
-xcw4  vcas gnd  cparasitic c=15f
-xcw5  vcasf gnd cparasitic c=15f
-xcw6  pg   gnd  cparasitic c=5f
-xcw7  ibias gnd cparasitic c=10f               ; mirror bases
+* vcasf
+* A flat and a PTAT current through xrvf put vcasf where sinks and cascodes
+* both keep 0.35 V at every corner.
+xrvf  vcc  vcasf gnd      rppd w=2u l=13.6u        ; 1.8 kOhm
+xmv1  vcasf vcasf cv1 gnd sg13_hv_nmos w=100u l=0.5u ng=5 ; takes the drop off xqv1 in the ramp
+xqv1  cv1  vnf  ev1  gnd  npn13G2 Nx=1             ; 0.18 mA flat
+xrv1e ev1  gnd  gnd       rppd w=2u l=8.5u         ; 1.14 kOhm
+xrv2  vcasf cv2  gnd      rppd w=1u l=7.42u        ; 2.0 kOhm, keeps xqv2 under 1.5 V
+xqv2  cv2  ibias ev2 gnd  npn13G2 Nx=2             ; 0.2 mA PTAT
+xrv2e ev2  gnd  gnd       rppd w=2u l=15.1u        ; 2.0 kOhm
+xcfa  vcc  vcasf          cap_cmim w=8u l=8u       ; 0.1 pF, lifts vcasf with VCC in the ramp
+xcfb  vcasf gnd           cap_cmim w=10u l=10u     ; 0.15 pF
 
 .ends

@@ -1,41 +1,48 @@
 * ------------------------------------------------------------------------
 * hyatune_core.sp
-* Regenerative cascode pair with resistive-base followers
+* Two-path regenerative cascode core
 * ------------------------------------------------------------------------
 
-.subckt hyatune_core vcc gnd vcas itail inp inn fop fon colp coln
+* Drawn by layout/draw_cells.py; its wiring comes from the extracted layout, so the
+* schematic carries no estimated wire loads.
 
-* pair, three units a side
-xq1a  pcp  inp  itail gnd npn13G2 Nx=10   ; 0.07 mA per emitter, input C sets the resonance
-xq1b  pcp  inp  itail gnd npn13G2 Nx=10
-xq1c  pcp  inp  itail gnd npn13G2 Nx=10
-xq2a  pcn  inn  itail gnd npn13G2 Nx=10
-xq2b  pcn  inn  itail gnd npn13G2 Nx=10
-xq2c  pcn  inn  itail gnd npn13G2 Nx=10
+.subckt hyatune_core vcc gnd vcas itaila itailb inpa inna inpb innb
++ fap fan fbp fbn ccp ccn colp coln
 
-* cascodes
-xq3   colp vcas pcp   gnd npn13G2 Nx=4    ; 1.1 mA per emitter at full switch
-xq4   coln vcas pcn   gnd npn13G2 Nx=4
+* pair A, fast path, two units a side
+xqa1p pcp  inpa itaila gnd npn13G2 Nx=10    ; small input C, the fast resonance
+xqa2p pcp  inpa itaila gnd npn13G2 Nx=10
+xqa1n pcn  inna itaila gnd npn13G2 Nx=10
+xqa2n pcn  inna itaila gnd npn13G2 Nx=10
+
+* pair B, slow path, four units a side
+xqb1p pcp  inpb itailb gnd npn13G2 Nx=10    ; twice pair A's input C
+xqb2p pcp  inpb itailb gnd npn13G2 Nx=10
+xqb3p pcp  inpb itailb gnd npn13G2 Nx=10
+xqb4p pcp  inpb itailb gnd npn13G2 Nx=10
+xqb1n pcn  innb itailb gnd npn13G2 Nx=10
+xqb2n pcn  innb itailb gnd npn13G2 Nx=10
+xqb3n pcn  innb itailb gnd npn13G2 Nx=10
+xqb4n pcn  innb itailb gnd npn13G2 Nx=10
+
+* cascodes, shared by both pairs
+xqcp  ccp  vcas pcp   gnd npn13G2 Nx=4      ; 1 mA per emitter at full switch
+xqcn  ccn  vcas pcn   gnd npn13G2 Nx=4
 
 * loads
-xrl1  vcc  colp gnd rppd w=4u l=1.75u     ; 130 Ohm, 0.55 V swing at a 4.2 mA tail
-xrl2  vcc  coln gnd rppd w=4u l=1.75u
+xrlp  vcc  colp gnd rppd w=4u l=2.05u       ; 150 Ohm, swing for phase noise, gain at the slow end
+xrln  vcc  coln gnd rppd w=4u l=2.05u
 
-* follower base resistors
-xrb1  colp bfp  gnd rppd w=1u l=5.18u     ; 1.4 kOhm, follower output looks inductive
-xrb2  coln bfn  gnd rppd w=1u l=5.18u
+* fast return path
+xrbfp colp bfap gnd rppd w=1.18u l=2.86u    ; R_BF 0.68 kOhm, 0.85 of the plan for extraction
+xrbfn coln bfan gnd rppd w=1.18u l=2.86u
+xqfap vcc  bfap fap   gnd npn13G2 Nx=3      ; fT still rises over 0.6 to 3.1 mA
+xqfan vcc  bfan fan   gnd npn13G2 Nx=3
 
-* followers
-xq5   vcc  bfp  fop   gnd npn13G2 Nx=3    ; fT moves with 0.35 to 2.5 mA
-xq6   vcc  bfn  fon   gnd npn13G2 Nx=3
-
-* estimated wire loads
-xcw1  colp gnd cparasitic c=6f            ; load, R_B and driver taps
-xcw2  coln gnd cparasitic c=6f
-xcw3  fop  gnd cparasitic c=8f            ; return to the pair, sink tap
-xcw4  fon  gnd cparasitic c=8f
-xcw5  itail gnd cparasitic c=4f
-xcw6  bfp  gnd cparasitic c=1f
-xcw7  bfn  gnd cparasitic c=1f
+* slow return path
+xrbsp colp bfbp gnd rppd w=1.18u l=5.18u    ; R_BS 1.19 kOhm, paths stay 1.45:1 apart
+xrbsn coln bfbn gnd rppd w=1.18u l=5.18u
+xqfbp vcc  bfbp fbp   gnd npn13G2 Nx=3
+xqfbn vcc  bfbn fbn   gnd npn13G2 Nx=3
 
 .ends

@@ -1,60 +1,61 @@
 * ------------------------------------------------------------------------
 * hyatune_mirror.sp
-* Span and floor mirrors for the tail and follower sinks
+* Tail and follower-sink mirrors with their references
 * ------------------------------------------------------------------------
 
-.subckt hyatune_mirror ispan ifloor itail iefp iefn vcasf gnd
+* The span enters at the emitter of the sink reference, so the sinks copy
+* floor plus span through the emitter resistors at 1.5 times the reference.
 
-* reference A, span only
-xqa   ispan ispan ea  gnd npn13G2 Nx=6          ; 0.5 mA per emitter at the top of the span
-xra   ea   gnd  gnd       rppd w=20u l=8.8u     ; 118 Ohm, 0.36 V at the top for low noise
+.subckt hyatune_mirror gnd itra itrb ifloor ispan vcasf itaila itailb fap fan fbp fbn
 
-* follower span sinks, 0.8 of reference A
-xqsp  ecp  ispan esp gnd  npn13G2 Nx=4
-xrsp  esp  gnd  gnd       rppd w=20u l=11.3u    ; 150 Ohm, same drop as reference A
-xqsn  ecn  ispan esn gnd  npn13G2 Nx=4
-xrsn  esn  gnd  gnd       rppd w=20u l=11.3u
+* tail A
+xqra  itra itra era  gnd  npn13G2 Nx=10     ; 4:1, 0.12 mA per emitter at the top
+xrra  era  gnd  gnd       rppd w=10u l=3.11u ; 88 Ohm, 6 percent above the tails against their VCE loss
+xqa1  itaila itra ea1 gnd npn13G2 Nx=10     ; 1.2 mA at 85 C, low density for the 0.26 V tail node
+xra1  ea1  gnd  gnd       rppd w=10u l=2.92u ; 83 Ohm, 0.1 V at 85 C
+xqa2  itaila itra ea2 gnd npn13G2 Nx=10
+xra2  ea2  gnd  gnd       rppd w=10u l=2.92u
+xqa3  itaila itra ea3 gnd npn13G2 Nx=10
+xra3  ea3  gnd  gnd       rppd w=10u l=2.92u
+xqa4  itaila itra ea4 gnd npn13G2 Nx=10
+xra4  ea4  gnd  gnd       rppd w=10u l=2.92u
 
-* keep-alive trim, takes back most of the converter's current at 0 V
-xqk   ispan ifloor ek gnd npn13G2 Nx=1          ; 0.17 mA, PTAT
-xrk   ek   gnd  gnd       rppd w=4u l=27u       ; 1.77 kOhm, 0.3 V
+* tail B
+xqrb  itrb itrb erb  gnd  npn13G2 Nx=10     ; 4:1
+xrrb  erb  gnd  gnd       rppd w=10u l=2.92u
+xqb1  itailb itrb eb1 gnd npn13G2 Nx=10     ; same as tail A
+xrb1  eb1  gnd  gnd       rppd w=10u l=2.92u
+xqb2  itailb itrb eb2 gnd npn13G2 Nx=10
+xrb2  eb2  gnd  gnd       rppd w=10u l=2.92u
+xqb3  itailb itrb eb3 gnd npn13G2 Nx=10
+xrb3  eb3  gnd  gnd       rppd w=10u l=2.92u
+xqb4  itailb itrb eb4 gnd npn13G2 Nx=10
+xrb4  eb4  gnd  gnd       rppd w=10u l=2.92u
 
-* reference B, floor
-xqb   ifloor ifloor eb gnd npn13G2 Nx=1         ; 0.18 mA, the rest of the floor feeds the tail
-xrb   eb   gnd  gnd       rppd w=4u l=25.5u     ; 1.67 kOhm, 0.3 V
+* follower-sink reference
+xqsr  ifloor ifloor ispan gnd npn13G2 Nx=1  ; carries the 60 uA floor share only
+xrsr  ispan gnd gnd       rppd w=10u l=6.92u ; 187 Ohm, 1.5 times the sink resistors
 
-* follower floor sinks, 2.2:1 with reference B
-xqfp  ecp  ifloor efp gnd npn13G2 Nx=2          ; 0.4 mA keeps the hot corners oscillating at 0 V
-xrfp  efp  gnd  gnd       rppd w=4u l=10.9u     ; 720 Ohm, 0.29 V
-xqfn  ecn  ifloor efn gnd npn13G2 Nx=2
-xrfn  efn  gnd  gnd       rppd w=4u l=10.9u
+* follower sinks
+xqs1  c1   ifloor es1 gnd   npn13G2 Nx=4    ; 0.75 mA per emitter at the top
+xrs1  es1  gnd  gnd       rppd w=10u l=4.53u ; 125 Ohm, 0.37 V at 3 mA
+xqs2  c2   ifloor es2 gnd   npn13G2 Nx=4
+xrs2  es2  gnd  gnd       rppd w=10u l=4.53u
+xqs3  c3   ifloor es3 gnd   npn13G2 Nx=4
+xrs3  es3  gnd  gnd       rppd w=10u l=4.53u
+xqs4  c4   ifloor es4 gnd   npn13G2 Nx=4
+xrs4  es4  gnd  gnd       rppd w=10u l=4.53u
 
-* follower sink cascodes
-xqcp  iefp vcasf ecp gnd  npn13G2 Nx=4          ; splits the follower VCE with the sinks
-xqcn  iefn vcasf ecn gnd  npn13G2 Nx=4
-
-* tail reference, lightly degenerated, fed from both references
-xrtb  ifloor bt gnd       rppd w=4u l=9.4u      ; 625 Ohm, floor share of the tail
-xrts  ispan bt  gnd       rppd w=1u l=33.6u     ; 8.8 kOhm, span share of the tail
-xqt0  bt   bt   et0 gnd   npn13G2 Nx=4          ; 0.1 mA per emitter like the tail
-xrt0  et0  gnd  gnd       rppd w=8u l=3.6u      ; 125 Ohm, 50 mV
-
-* tail, 10:1, separate instances for matching
-xqt1  itail bt  et1 gnd   npn13G2 Nx=10         ; low density for the least saturation voltage
-xrt1  et1  gnd  gnd       rppd w=10u l=1.65u    ; 50 Ohm, 50 mV at 1 mA
-xqt2  itail bt  et2 gnd   npn13G2 Nx=10
-xrt2  et2  gnd  gnd       rppd w=10u l=1.65u
-xqt3  itail bt  et3 gnd   npn13G2 Nx=10
-xrt3  et3  gnd  gnd       rppd w=10u l=1.65u
-xqt4  itail bt  et4 gnd   npn13G2 Nx=10
-xrt4  et4  gnd  gnd       rppd w=10u l=1.65u
+* sink cascodes
+xqk1  fap  vcasf c1  gnd  npn13G2 Nx=4      ; keeps the sink under 1.5 V with the swing
+xqk2  fan  vcasf c2  gnd  npn13G2 Nx=4
+xqk3  fbp  vcasf c3  gnd  npn13G2 Nx=4
+xqk4  fbn  vcasf c4  gnd  npn13G2 Nx=4
 
 * estimated wire loads
-xcw1  ispan gnd cparasitic c=15f                ; reference A to the span sink bases
-xcw2  ifloor gnd cparasitic c=8f
-xcw3  bt   gnd  cparasitic c=10f
-xcw4  ecp  gnd  cparasitic c=5f
-xcw5  ecn  gnd  cparasitic c=5f
-xcw6  vcasf gnd cparasitic c=5f
+xcw1  itra   gnd cparasitic c=10f           ; reference rows to the tail rows
+xcw2  itrb   gnd cparasitic c=10f
+xcw3  ifloor gnd cparasitic c=10f           ; sink bases across the array
+xcw4  ispan  gnd cparasitic c=5f
 
 .ends

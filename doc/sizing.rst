@@ -1,14 +1,42 @@
 Sizing of the Hyatune core
 ==========================
 
-1. Device tables
+1. Design
+---------
+
+The core is a regenerative cascode cell with two return paths. Pairs A and B share the
+cascodes and the 150 Ohm loads. The fast path returns each collector through an rppd
+R_BF of 0.68 kOhm and a follower into pair A (2 x Nx = 10 a side), the slow path through
+an R_BS of 1.19 kOhm and a follower into pair B (4 x Nx = 10 a side). Each follower output
+looks like an inductor of about R_B / omega_T that resonates with the input of its pair,
+and the two paths' own frequencies lie about 1.45 to 1 apart. The control moves a constant
+PTAT tail of 4.0 mA (at 27 C) from pair B to pair A, and raises all four follower currents
+from a PTAT floor of 0.75 mA to 3.0 mA (at 27 C).
+
+The core is sized from the kit's npn13G2 model, first with ``sizing/ft_table.py`` (fT and
+delay of one emitter against current, section 2) and then with ``sizing/core_table.py``,
+which runs the schematic core loaded by the schematic driver with bench currents along
+that path (section 3). The table below gives the chosen sizes.
+
+.. csv-table:: Core devices
+   :header: device, size, reason
+
+   pair A, 2 x Nx = 10 a side, small input capacitance for the fast resonance
+   pair B, 4 x Nx = 10 a side, twice pair A's input for the slow resonance
+   cascodes, Nx = 4, 1.2 mA per emitter with the whole tail at 85 C
+   loads, 150 Ohm, swing and loop gain at the slow end (section 4)
+   R_BF, 0.68 kOhm, fast path; 0.85 of the plan's value for the extracted layout
+   R_BS, 1.19 kOhm, slow path; the same ratio to R_BF as in the plan
+   followers, Nx = 3, fT still rises over 0.63 to 3.14 mA
+   follower floor, 0.75 mA at 27 C (PTAT), loop gain at the slow end at ff_hot
+   follower span, 2.25 mA at VCTRL 1.5 V, fmax at ss_hot
+
+2. Device tables
 ----------------
 
-The core is sized from the kit's npn13G2 model through ``sizing/ft_table.py``, which
-reads the short-circuit current gain of one emitter (Nx = 1) at 10 GHz and VCE = 0.8 V
-and takes fT as that gain times 10 GHz. The delay column of its CSV output is
-1/(2 pi fT). The peak figures below come from ``python3 sizing/ft_table.py --corner C``
-at each corner named (``make tables`` runs all five).
+``sizing/ft_table.py`` reads the short-circuit current gain of one emitter (Nx = 1) at
+10 GHz and VCE = 0.8 V and takes fT as that gain times 10 GHz. The peak figures below come
+from ``python3 sizing/ft_table.py --corner C`` (``make tables`` runs all five corners).
 
 .. csv-table:: Peak fT of one npn13G2 emitter
    :header: corner, peak fT (GHz), at IC (mA), fT at 0.05 mA (GHz), fT at 0.14 mA (GHz)
@@ -17,62 +45,69 @@ at each corner named (``make tables`` runs all five).
    ss_hot,  244, 1.9, 41, 90
    ff_cold, 457, 2.4, 75, 166
 
-fT rises in proportion to current only below about 0.15 mA per emitter. Above that the
-diffusion charge takes over and fT flattens towards its peak. The corner spread of the
-peak is 1.87 to 1, which is wider than the frequency budget of the architecture allows
-for (section 5 of the architecture assumes +21% and -20%).
-
-2. Trial sizings
-----------------
-
-The figures of this section come from scratch AC and transient runs of the schematic
-core with ideal bench currents, which are not kept in the project.
-
-With the plan's first sizes (pair Nx = 6 a side, no R_B) the loop crossed 180 degrees
-between 45 and 70 GHz. Loading the collectors with the driver's input brought it to
-30 to 37 GHz, and a series rppd R_B of 1 to 2 kOhm in each follower base to 20 to 30 GHz.
-Larger pairs slow the loop further, because the follower's inductive output resonates
-with the pair's input capacitance. Large followers at low current density would tune
-strongly through their fT, but their collector-base and substrate capacitance forms a
-pole with R_B that costs more gain than the tuning is worth (gain at the crossing fell
-from 1.6 to 0.6 going from Nx = 2 to Nx = 8 at R_B = 2 kOhm). The chosen core is three
-Nx = 10 pair devices a side, Nx = 4 cascodes, 130 Ohm loads, 1.4 kOhm R_B and Nx = 3
-followers, loaded by the driver's Nx = 4 pair with its 10 mA tail.
+fT follows the current only below about 0.15 mA per emitter. The followers (Nx = 3) run
+at 0.2 to 1.2 mA per emitter, where fT still rises, which is what lets the follower
+currents stretch both ends of the range.
 
 3. Core tables
 --------------
 
-``sizing/core_table.py`` runs the schematic core loaded by the schematic driver, with
-bench currents for the tail and both follower sinks, at the five corners. Each point
-is one AC run of the opened loop (a replica core loads the followers) and one closed-loop
-transient. The full tables are in the generated document *Core tables*; the frequency
-of oscillation at tail 4.0 mA is summarised below (``make tables``, 11 minutes on four
-processes while other runs shared the machine).
+Each point of ``sizing/core_table.py`` is one AC run of the loop opened at the cascode
+collectors and one 10 ns closed-loop transient. In the AC run the main core's collectors
+are driven at the replica's DC level plus the test signal, and its cascodes feed a replica
+core and driver biased alike, so the returned signal sees the same load as in the closed
+loop. The share s of pair A steps by 0.05, with 0.02 and 0.98 added for the ends of the
+steering. The full tables are in the generated document *Core tables*; the summary below
+comes from ``python3 sizing/core_table.py --jobs 2`` on the committed core and driver
+(115 points, about 9 minutes on two processes).
 
-.. csv-table:: Oscillation frequency (GHz) against follower current, tail 4.0 mA
-   :header: corner, 0.35 mA, 0.5 mA, 1.0 mA, 1.5 mA, 2.5 mA, gain_180 at 0.5 mA, gain_180 at 2.5 mA
+.. csv-table:: Core frequency and loop gain at the ends of the steering
+   :header: corner, f at s 0.02 (GHz), gain_180, f at s 0.98 (GHz), gain_180, smallest gain_180, largest step per 0.05 (GHz)
 
-   tt,      14.78, 15.45, 17.05, 18.36, 19.80, 1.65, 2.41
-   ss_hot,  11.86, 12.31, 13.51, 14.47, 15.57, 1.36, 1.98
-   ss_cold, 13.32, 13.85, 15.42, 16.71, 18.00, 2.07, 2.78
-   ff_cold, 18.92, 19.76, 21.94, 23.75, 25.64, 1.94, 2.75
-   ff_hot,  16.69, 17.30, 18.97, 20.26, 21.81, 1.26, 2.01
+   tt,      12.38, 2.66, 24.72, 2.68, 2.13, 0.73
+   ss_hot,  10.31, 2.62, 20.17, 2.69, 2.10, 0.61
+   ss_cold, 10.64, 2.74, 21.63, 2.74, 2.23, 0.63
+   ff_cold, 15.18, 2.58, 30.69, 2.55, 2.08, 0.90
+   ff_hot,  14.58, 2.53, 28.45, 2.59, 2.00, 0.84
 
-The tables answer the question of section 14 of the architecture. The follower-tuned
-resonance does not reach 13.2 to 22.5 GHz with a loop gain of 2 at both ends.
+The frequency rises by 0.20 to 0.90 GHz for every 0.05 of the share (scaled from the
+0.02 and 0.03 steps at the ends), with no dip in
+swing, so the loop moves smoothly between the paths. The schematic reaches 15.18 GHz at
+ff_cold with s = 0.02 and 20.17 GHz at ss_hot with s = 0.98, against the architecture's
+aims of 15.4 GHz or less and 18.7 GHz or more. The margin at the fast end is larger than
+the architecture asks, because the drawn core loses 8 to 10% of its frequency after
+extraction (document *Layout of the Hyatune core*). The loop gain at the crossing
+is 2.53 or more at both ends of every corner and stays at 2.00 or more across the whole
+range.
 
-- The follower current tunes the frequency by 1.34 to 1 at tt (0.35 to 2.5 mA), not the
-  1.7 to 1 that the plan needs. Most of the tuning comes from the follower slewing into
-  the pair's input at low current, which is a large-signal effect; the small-signal
-  crossing moves only from 14.5 to 17.8 GHz.
-- The tail current hardly moves the frequency (2% from 4.0 to 4.5 mA at tt) but raises
-  the gain, so a 1.25 to 1 tail span buys gain at the top of the range, not range.
-- The corner spread with constant bench currents is -21% (ss_hot) and +30% (ff_cold).
-  Covering 16 to 18 GHz at every corner would need about 1.8 to 1 of tuning at tt.
-- The gain at the crossing stays below 2 at the bottom of the range at every corner,
-  and falls to about 1 at ff_hot with 0.35 mA in the followers.
+4. Trials
+---------
 
-The first cut is therefore sized to meet the range at tt, where 16.0 to 18.0 GHz needs
-only 1.13 to 1, and the follower floor is set to 0.5 mA to keep the hot corners
-oscillating at the bottom of the range. The rows that need more tuning stay open in the
-pending list with their best figures.
+The trials below were run with ``sizing/core_table.py`` on the core named in each row.
+Rows marked as copies ran on scratch copies of the core that are not kept in the project;
+the command is given where the committed script takes the change as an option.
+
+.. csv-table:: Trials of the core
+   :header: trial, change, result, decision
+
+   1, "plan's sizes (130 Ohm, R_BF 0.8 kOhm, R_BS 1.4 kOhm, floor 0.63 mA, span 1.87 mA)", "12.04 to 23.75 GHz at tt, 14.72 GHz at ff_cold (s 0), 19.37 GHz at ss_hot (s 1), gain 2.05 to 2.23 at s 0 and 1.69 to 1.89 near s 0.3", reproduces the plan's trial; too little gain in the middle
+   2, "floor 0.75 or 0.9 mA (``--floor``)", "gain at s 0.02 of 2.14 to 2.31 (0.75) and 2.26 to 2.42 (0.9); 15.25 and 15.66 GHz at ff_cold", floor 0.75 mA
+   3, "whole core scaled 1.5 times (copy)", "5% faster at both ends, gain at s 0 of 1.92 to 2.09; phase noise 1.2 dB lower (document *Phase-noise budget*)", rejected: loop gain and the power row
+   4, "R_BS 1.12 kOhm with pair B of 5 units (copy)", "phase noise 0.4 dB higher", rejected
+   5, "loads 150 Ohm (copy)", "gain 2.50 to 2.71 at s 0.02, phase noise 1.6 dB lower, 18.97 GHz at ss_hot (s 0.98)", adopted
+   6, "loads 170 Ohm (copy)", "18.67 GHz at ss_hot (s 0.98)", rejected: fast end
+   7, "span 2.25 or 2.75 mA on trial 5 (``--span``)", "19.28 and 19.51 GHz at ss_hot (s 0.98)", span 2.25 mA
+   8, "R_BF and R_BS at 0.9 or 0.85 of the plan (copy)", "19.84 and 20.15 GHz at ss_hot (s 0.98), 14.96 and 15.17 GHz at ff_cold (s 0.02)", 0.85 adopted
+
+A scaled core (trial 3) would also have needed its floor raised to keep the gain at the
+slow end, which raises fmin at ff_cold. The first layout of the core, drawn on trial 7,
+gave 17.48 GHz at ss_hot after extraction against 18.93 GHz on the schematic, which is
+why trial 8 moves both paths up while fmin at ff_cold keeps its margin.
+
+5. Loop and bench conventions
+-----------------------------
+
+The balanced loop has no unique operating point, and the default solver stalls at some
+corners. ``sizing/core_table.py`` therefore tries ``rshunt=1e12``, then source stepping
+and then ``rshunt=1e10`` for each deck, in that order. A shunt of 1 TOhm on every node
+moves no figure.

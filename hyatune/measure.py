@@ -169,6 +169,121 @@ def phase_difference(time, a, b, freq, start=None, stop=None, min_swing=10e-3):
     return 0.0 if angle >= 360.0 else angle
 
 
+# ------------------------------------------------------------------ sweeps
+def neighbour_steps(values):
+    """Change from each point of a sweep to the next, in sweep order."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise BadInput("a sweep needs two points or more")
+    if not np.all(np.isfinite(values)):
+        raise BadInput("sweep holds a non-finite value")
+    return np.diff(values)
+
+
+def cycle_frequencies(time, value, start=None, stop=None, min_swing=10e-3):
+    """Frequency of every whole period in the window, at the middle of that period.
+
+    Periods run between neighbouring rising crossings of the mid-swing level of the
+    whole window, so the swing must stay steady enough to cross that level every cycle.
+    """
+    time, value = _window(time, value, start, stop)
+    swing = float(np.ptp(value))
+    if swing < min_swing:
+        raise NoOscillation(f"swing {swing * 1e3:.3g} mV is below {min_swing * 1e3:.3g} mV")
+    edges = rising_crossings(time, value, hysteresis=HYSTERESIS * 0.5 * swing)
+    if edges.size < 2:
+        raise NoOscillation(f"only {edges.size} rising crossings in the window")
+    return 0.5 * (edges[1:] + edges[:-1]), 1.0 / np.diff(edges)
+
+
+def binned_means(x, y, edges):
+    """Mean of y over the points whose x lies in each bin [edges[k], edges[k+1]).
+
+    The last bin includes its upper edge. A bin with no point is refused, because a
+    gap in a sweep must never read as a small step.
+    """
+    x = np.asarray(x, dtype=float)
+    y = np.asarray(y, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if x.ndim != 1 or x.shape != y.shape or x.size == 0:
+        raise BadInput("x and y must be equal 1-D arrays")
+    if edges.ndim != 1 or edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise BadInput("bin edges must rise strictly, two or more")
+    if not (np.all(np.isfinite(x)) and np.all(np.isfinite(y)) and np.all(np.isfinite(edges))):
+        raise BadInput("x, y and edges must be finite")
+    index = np.searchsorted(edges, x, side="right") - 1
+    index[x == edges[-1]] = edges.size - 2
+    inside = (index >= 0) & (index < edges.size - 1)
+    counts = np.bincount(index[inside], minlength=edges.size - 1)
+    if np.any(counts == 0):
+        empty = np.where(counts == 0)[0][0]
+        raise BadInput(f"no point in the bin from {edges[empty]:g} to {edges[empty + 1]:g}")
+    sums = np.bincount(index[inside], weights=y[inside], minlength=edges.size - 1)
+    return sums / counts
+
+
+def spread(values):
+    """Mean, sample standard deviation, least and greatest of a set of results."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2:
+        raise BadInput("a spread needs two values or more")
+    if not np.all(np.isfinite(values)):
+        raise BadInput("values must be finite")
+    return float(np.mean(values)), float(np.std(values, ddof=1)), float(np.min(values)), float(np.max(values))
+
+
+# ------------------------------------------------------------------ settling
+def moving_mean(time, value, width, points=64):
+    """Mean over a sliding window of `width` seconds, resampled at width/points.
+
+    Returns the end time of each window and its mean, so ripple at the oscillation
+    frequency drops out when width is one period.
+    """
+    time, value = _window(time, value)
+    width = _positive("width", width)
+    if time[-1] - time[0] < width:
+        raise BadInput("waveform is shorter than the averaging window")
+    grid = np.arange(time[0], time[-1] + 0.5 * width / points, width / points)
+    grid = grid[grid <= time[-1]]
+    sampled = np.interp(grid, time, value)
+    means = np.convolve(sampled, np.ones(points) / points, mode="valid")
+    return grid[points - 1:], means
+
+
+def settling_time(time, value, band, final=None):
+    """Time from which value stays within band of final (its last sample by default).
+
+    The time is interpolated where the value last enters the band. A value that never
+    leaves the band settles at its first sample; one outside the band at its end never
+    settles and gives infinity.
+    """
+    time, value = _window(time, value)
+    band = _positive("band", band)
+    final = float(value[-1]) if final is None else float(final)
+    if not math.isfinite(final):
+        raise BadInput("final value must be finite")
+    error = np.abs(value - final)
+    outside = np.where(error > band)[0]
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == value.size - 1:
+        return math.inf
+    fraction = (error[last] - band) / (error[last] - error[last + 1])
+    return float(time[last] + fraction * (time[last + 1] - time[last]))
+
+
+def largest_excursion(time, value, reference=0.0):
+    """Signed largest departure of value from reference, and the time it occurs."""
+    time, value = _window(time, value)
+    reference = np.broadcast_to(np.asarray(reference, dtype=float), value.shape)
+    if not np.all(np.isfinite(reference)):
+        raise BadInput("reference must be finite")
+    departure = value - reference
+    index = int(np.argmax(np.abs(departure)))
+    return float(departure[index]), float(time[index])
+
+
 # ------------------------------------------------------------------ start-up
 def envelope(time, value, freq):
     """Half the peak-to-peak swing in one-period windows a quarter period apart.

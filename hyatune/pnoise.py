@@ -61,7 +61,13 @@ def corner_from_environment():
 
 # ------------------------------------------------------------------ decks
 def circuit(corner, title, vctrl, imbalance):
-    """The whole oscillator at one control voltage, with its bench loads and the stepped imbalance."""
+    """The whole oscillator at one control voltage, with its bench loads and the stepped imbalance.
+
+    imbalance maps each pair-input net of the parent to the bench current (A) that moves it by
+    1 mV at the operating point; the currents are stepped on at t = 0.
+    """
+    steps = "".join(f"iimb{index} 0 xdut.{net} pwl(0 0 10p {current:.6g})\n"
+                    for index, (net, current) in enumerate(sorted(imbalance.items())))
     return f"""* {title}
 .include "{corner.header}"
 .include "{corner.netlist}"
@@ -82,9 +88,8 @@ ron    outn   vcc    50
 cop    outp   0      20f
 con    outn   0      20f
 
-* imbalance, 1 mV at the pair input, stepped on at t = 0
-iimb   0      xdut.fop pwl(0 0 10p {imbalance:.6g})
-"""
+* imbalance, 1 mV at each pair input, stepped on at t = 0
+{steps}"""
 
 
 def control(*lines):
@@ -149,6 +154,7 @@ class Instance:
     name: str
     nodes: tuple
     model: str
+    params: tuple = ()
 
 
 def subcircuit(text, name):
@@ -164,7 +170,8 @@ def subcircuit(text, name):
         if not line or line[0] not in "xX":
             continue
         words = [word.lower() for word in line.split() if "=" not in word]
-        instances.append(Instance(words[0], tuple(words[1:-1]), words[-1]))
+        params = tuple(word for word in line.split() if "=" in word)
+        instances.append(Instance(words[0], tuple(words[1:-1]), words[-1], params))
     return ports, instances
 
 
@@ -236,3 +243,37 @@ def harmonic_rms(values):
     """rms of each harmonic 1, 2, ... of a periodic function given on an even grid."""
     coefficients = np.fft.rfft(values) / len(values)
     return np.sqrt(2) * np.abs(coefficients[1:])
+
+
+def periodic_mean(reference, time, value, start, stop, grid):
+    """A waveform averaged over the whole cycles of [start, stop] of a reference run, on a phase grid.
+
+    Phase zero is a rising zero crossing of the reference's differential voltage, as for the
+    injections, and each cycle is stretched to 2 pi between its own rising crossings.
+    """
+    times, rising = crossings(*reference)
+    edges = times[rising & (times >= start) & (times <= stop)]
+    if edges.size < 3:
+        raise MeasurementFailed("fewer than two whole cycles to average a waveform over")
+    phases = np.linspace(0.0, 1.0, int(grid), endpoint=False)
+    cycles = [np.interp(begin + phases * (end - begin), time, value) for begin, end in zip(edges[:-1], edges[1:])]
+    return np.mean(cycles, axis=0)
+
+
+def weighted_isf(isf, current):
+    """The ISF of a shot-noise source whose density follows its current over the cycle, and the mean current.
+
+    Shot noise 2q i(phi) through an ISF Gamma(phi) acts like white noise of density 2q I through
+    Gamma(phi) sqrt(i(phi) / I), with I the mean current. Both arrays are on one even phase grid.
+    """
+    isf = np.asarray(isf, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if isf.ndim != 1 or isf.shape != current.shape or isf.size < 4:
+        raise MeasurementFailed("the ISF and the current must be equal arrays on one phase grid")
+    if not (np.all(np.isfinite(isf)) and np.all(np.isfinite(current))):
+        raise MeasurementFailed("the ISF or the current holds a non-finite value")
+    mean = float(np.mean(current))
+    if not mean > 0 or np.min(current) < -0.01 * mean:
+        raise MeasurementFailed("the current over the cycle is not a positive current")
+    return isf * np.sqrt(np.clip(current, 0.0, None) / mean), mean
+

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
 # core_table.py
-# Core frequency and loop gain against bench currents
+# Two-path core against pair A's share of the tail
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -18,115 +18,141 @@ sys.path.insert(0, str(ROOT))
 import kit  # noqa: E402
 from hyatune import measure  # noqa: E402
 
-TAIL_MA = [3.6, 4.0, 4.5, 5.0]
-FOLLOWER_MA = [0.25, 0.35, 0.5, 1.0, 1.5, 2.0, 2.5]
-DRIVER_MA = 10.0
+# bench currents along the plan's path, at 27 C
+TAIL_MA     = 4.0           # PTAT total, pair A plus pair B
+FLOOR_MA    = 0.75          # PTAT follower floor
+SPAN_MA     = 2.25          # follower span, rises with pair A's share
+DRIVER_MA   = 10.0
+SHARES      = sorted({round(0.05 * step, 2) for step in range(21)} | {0.02, 0.98})
+
+STOP        = 10e-9
+WINDOW      = 3e-9
+CORE_PORTS  = "vcas itaila itailb inpa inna inpb innb fap fan fbp fbn ccp ccn colp coln"
 
 
 # ------------------------------------------------------------------ decks
-def cells():
-    text = ""
-    for name in ("hyatune_core", "hyatune_driver"):
-        text += (ROOT / "cells" / f"{name}.sp").read_text() + "\n"
-    return text
+def cells(folder):
+    return "".join((folder / f"{name}.sp").read_text() + "\n"
+                   for name in ("hyatune_core", "hyatune_driver"))
 
 
-def fixture(itail, ifollower):
-    # bench currents stand in for the mirror, an npn13G2 diode at 1/10 feeds the driver tail
-    return f"""
-vcc   vcc  0 {{vdd}}
-vcas  vcas 0 {{vdd-0.23}}
-itail tail 0 {itail}m
-if1   fop  0 {ifollower}m
-if2   fon  0 {ifollower}m
-ibd   vcc  bdrv {DRIVER_MA / 10}m
-xqbd  bdrv bdrv ebd 0 npn13G2 Nx=1
-xrbd  ebd  0 0 rppd w=10u l=13.3u
-xd    vcc 0 colp coln bdrv outp outn hyatune_driver
-rop   outp vcc 50
-ron   outn vcc 50
-"""
+def currents(corner, share, scale):
+    """Tail A, tail B and each follower sink in mA at the corner's temperature."""
+    ptat = (kit.CORNERS[corner][3] + 273.15) / 300.15
+    total = scale["tail"] * ptat
+    follower = scale["floor"] * ptat + scale["span"] * share
+    return share * total, (1 - share) * total, follower
 
 
-def loop_deck(corner, itail, ifollower):
-    # loop opened at the pair inputs; a replica core, biased alike, loads the followers
+def instance(name, suffix, corner, share, scale, closed):
+    """One core with its bench currents and a driver on its collectors."""
+    ia, ib, follower = currents(corner, share, scale)
+    nets = {net: f"{net}{suffix}" for net in CORE_PORTS.split()}
+    nets["vcas"] = "vcas"
+    if closed:
+        nets |= {"inpa": nets["fap"], "inna": nets["fan"], "inpb": nets["fbp"], "innb": nets["fbn"]}
+    lines = [f"x{name} vcc 0 " + " ".join(nets[net] for net in CORE_PORTS.split()) + " hyatune_core",
+             f"ita{suffix} {nets['itaila']} 0 {ia:.6f}m",
+             f"itb{suffix} {nets['itailb']} 0 {ib:.6f}m"]
+    for net in ("fap", "fan", "fbp", "fbn"):
+        lines.append(f"i{net}{suffix} {nets[net]} 0 {follower:.6f}m")
+    lines += [f"xd{suffix} vcc 0 {nets['colp']} {nets['coln']} bdrv outp{suffix} outn{suffix} hyatune_driver",
+              f"rop{suffix} outp{suffix} vcc 50", f"ron{suffix} outn{suffix} vcc 50"]
+    return "\n".join(lines), nets
+
+
+def common(corner):
+    # an npn13G2 diode at a tenth of the driver's tail stands in for the bias cell
     return "\n".join([
-        "* core loop gain", kit.header(corner), cells(), fixture(itail, ifollower),
-        "xc    vcc 0 vcas tail inp inn fop fon colp coln hyatune_core",
-        "xr    vcc 0 vcas rtail fop fon rfp rfn rcp rcn hyatune_core",
-        f"irt   rtail 0 {itail}m",
-        f"irf1  rfp 0 {ifollower}m",
-        f"irf2  rfn 0 {ifollower}m",
-        "xdr   vcc 0 rcp rcn bdrv rop ron hyatune_driver",
-        "rrop  rop vcc 50",
-        "rron  ron vcc 50",
-        "lrp   rfp rfp2 1k",
-        "lrn   rfn rfn2 1k",
-        "crp   rfp2 0 1",
-        "crn   rfn2 0 1",
-        "lp    fop inp 1k",
-        "ln    fon inn 1k",
-        "vsp   sp 0 dc 0 ac 0.5",
-        "vsn   sn 0 dc 0 ac -0.5",
-        "csp   sp inp 1",
-        "csn   sn inn 1",
-        ".control",
-        "ac dec 50 1e6 200e9",
-        "let loopgain = (v(fop) - v(fon)) / (v(inp) - v(inn))",
-        "let mag = abs(loopgain)",
-        "let phase = unwrap(ph(loopgain)) * 180 / pi",
-        "wrdata loop.txt mag phase",
-        ".endc",
-        ".end",
-    ]) + "\n"
+        "vcc   vcc  0 {vdd}", "vcas  vcas 0 {vdd-0.23}",
+        f"ibd   vcc  bdrv {DRIVER_MA / 10}m",
+        "xqbd  bdrv bdrv ebd 0 npn13G2 Nx=1", "xrbd  ebd  0 0 rppd w=10u l=15.3u"])
 
 
-def tran_deck(corner, itail, ifollower):
+def tran_deck(corner, share, scale, folder):
+    core, nets = instance("c", "", corner, share, scale, closed=True)
     return "\n".join([
-        "* core closed loop", kit.header(corner), cells(), fixture(itail, ifollower),
-        "xc    vcc 0 vcas tail fop fon fop fon colp coln hyatune_core",
-        "ikick 0 fop pulse(0 20u 0 10p 10p 20p 1)",
-        ".tran 0.5p 6n 0 1p",
-        ".control",
-        "run",
-        "linearize v(colp) v(coln)",
-        "let vd = v(colp) - v(coln)",
-        "wrdata tran.txt vd",
-        ".endc",
-        ".end",
-    ]) + "\n"
+        "* two-path core, closed loop", kit.header(corner), cells(folder), common(corner), core,
+        "vjp   ccp colp 0", "vjn   ccn coln 0",
+        "ikick 0 fap pulse(0 20u 0 10p 10p 20p 1)",
+        ".options {options}",
+        f".tran 0.5p {STOP:g} 0 1p",
+        ".control", "run", "linearize v(colp) v(coln)", "let vd = v(colp) - v(coln)",
+        "wrdata tran.txt vd", ".endc", ".end"]) + "\n"
+
+
+def loop_deck(corner, share, scale, folder):
+    # The loop is opened at the cascode collectors. The main core's collectors are
+    # driven at their own DC level plus the test signal; its cascodes feed a
+    # replica core and driver, biased alike, whose collectors carry the returned signal.
+    main, _ = instance("c", "", corner, share, scale, closed=True)
+    replica, rnets = instance("r", "r", corner, share, scale, closed=True)
+    return "\n".join([
+        "* two-path core, loop opened at the cascode collectors", kit.header(corner), cells(folder),
+        common(corner), main, replica,
+        "vjp   ccp colpr 0", "vjn   ccn colnr 0",
+        "rdcr  ccpr vcc 130", "rdcn  ccnr vcc 130",
+        "rlpp  colpr dcp 1meg", "clpp  dcp 0 1", "rlpn  colnr dcn 1meg", "clpn  dcn 0 1",
+        "vsp   tp 0 dc 0 ac 0.5", "vsn   tn 0 dc 0 ac -0.5",
+        "ep    colp tp dcp 0 1", "en    coln tn dcn 0 1",
+        ".options {options}",
+        ".control", "ac dec 50 1e6 200e9",
+        "let loopgain = (v(colpr) - v(colnr)) / (v(colp) - v(coln))",
+        "let mag = abs(loopgain)", "let phase = unwrap(ph(loopgain)) * 180 / pi",
+        "wrdata loop.txt mag phase", ".endc", ".end"]) + "\n"
 
 
 # ------------------------------------------------------------------ one point
+# The balanced loop has no unique operating point, and the default solver stalls
+# at some corners; these options are tried in turn.
+OPERATING_POINT = ["rshunt=1e12", "srcsteps=100 noopiter", "rshunt=1e10"]
+
+
+def run(deck, folder, name):
+    for options in OPERATING_POINT:
+        try:
+            return kit.run(deck.replace("{options}", options), folder, name)
+        except RuntimeError as error:
+            failure = error
+    raise failure
+
+
 def point(job):
-    corner, itail, ifollower, out = job
-    folder = pathlib.Path(out) / f"{corner}_t{itail}_f{ifollower}"
-    kit.run(loop_deck(corner, itail, ifollower), folder, "loop")
+    corner, share, scale, cells_folder, out = job
+    folder = pathlib.Path(out) / f"{corner}_s{share:.2f}"
+    run(loop_deck(corner, share, scale, cells_folder), folder, "loop")
     data = np.loadtxt(folder / "loop.txt")
     crossing = measure.crossing_180(data[:, 0], data[:, 1], data[:, 3])
-    kit.run(tran_deck(corner, itail, ifollower), folder, "tran")
+    run(tran_deck(corner, share, scale, cells_folder), folder, "tran")
     wave = np.loadtxt(folder / "tran.txt")
     try:
-        freq = measure.frequency(wave[:, 0], wave[:, 1], start=4e-9)
-        amp = measure.amplitude(wave[:, 0], wave[:, 1], start=4e-9)
+        freq = measure.frequency(wave[:, 0], wave[:, 1], start=STOP - WINDOW)
+        swing = measure.amplitude(wave[:, 0], wave[:, 1], start=STOP - WINDOW)
     except measure.NoOscillation:
-        freq, amp = 0.0, 0.0
-    return dict(corner=corner, tail_ma=itail, follower_ma=ifollower,
-                a0=round(float(data[0, 1]), 2),
+        freq, swing = 0.0, 0.0
+    ia, ib, follower = currents(corner, share, scale)
+    return dict(corner=corner, share=share, tail_a_ma=round(ia, 3), tail_b_ma=round(ib, 3),
+                follower_ma=round(follower, 3),
                 f180_ghz=round(crossing.freq / 1e9, 2) if crossing else 0.0,
                 gain_180=round(crossing.gain, 3) if crossing else 0.0,
-                fosc_ghz=round(freq / 1e9, 2), amp_v=round(amp, 3))
+                fosc_ghz=round(freq / 1e9, 3), swing_v=round(swing, 3))
 
 
 def main():
-    parser = argparse.ArgumentParser(description="core tables against bench currents")
+    parser = argparse.ArgumentParser(description="two-path core against pair A's share")
     parser.add_argument("--corners", nargs="*", default=list(kit.CORNERS))
+    parser.add_argument("--shares", nargs="*", type=float, default=SHARES)
+    parser.add_argument("--tail", type=float, default=TAIL_MA)
+    parser.add_argument("--floor", type=float, default=FLOOR_MA)
+    parser.add_argument("--span", type=float, default=SPAN_MA)
+    parser.add_argument("--cells", default=str(ROOT / "cells"), help="folder of the core and driver")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--out", default="build/sizing/core")
     parser.add_argument("--doc", help="also write the tables as reStructuredText here")
     args = parser.parse_args()
 
-    jobs = [(c, t, f, args.out) for c in args.corners for t in TAIL_MA for f in FOLLOWER_MA]
+    scale = {"tail": args.tail, "floor": args.floor, "span": args.span}
+    jobs = [(corner, share, scale, pathlib.Path(args.cells), args.out) for corner in args.corners for share in args.shares]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
         rows = list(pool.map(point, jobs))
 
@@ -136,35 +162,40 @@ def main():
         writer.writeheader()
         writer.writerows(rows)
     for row in rows:
-        print(",".join(str(v) for v in row.values()))
+        print(",".join(str(value) for value in row.values()))
     if args.doc:
-        write_doc(rows, pathlib.Path(args.doc))
+        write_doc(rows, scale, pathlib.Path(args.doc))
 
 
 # ------------------------------------------------------------------ document
-def write_doc(rows, path):
+def write_doc(rows, scale, path):
     lines = [
         ".. Generated by sizing/core_table.py (make tables); do not edit.",
         "",
         "Core tables",
         "===========",
         "",
-        "Schematic core loaded by the driver's input, bench currents (no PTAT scaling),",
-        "each figure from one AC loop run and one 6 ns closed-loop transient per point.",
-        "A0 is the open-loop gain at 1 MHz, f180 and gain_180 the small-signal crossing,",
-        "f_osc and amp_v the frequency and half the peak-to-peak collector swing",
-        "over the last 2 ns (0 where the loop did not oscillate).",
+        "The schematic two-path core is loaded by the schematic driver and fed by bench",
+        f"currents along the plan's path: a PTAT tail of {scale['tail']} mA at 27 C split between",
+        f"pair A (share s) and pair B, and four follower sinks at a PTAT floor of {scale['floor']} mA",
+        f"at 27 C plus {scale['span']} mA times s. Each point is one AC run of the loop opened at",
+        "the cascode collectors (a replica core and driver load them) and one 10 ns",
+        "closed-loop transient. f180 and gain_180 are the small-signal crossing, f_osc and",
+        "swing the frequency and half the differential collector swing over the last 3 ns",
+        "(0 where the loop did not oscillate).",
         "",
     ]
     for corner in dict.fromkeys(row["corner"] for row in rows):
         lines += [corner, "-" * len(corner), "",
                   ".. csv-table::",
-                  "   :header: tail (mA), follower (mA), A0, f180 (GHz), gain_180, f_osc (GHz), amp (V)",
+                  "   :header: s, tail A (mA), tail B (mA), follower (mA), f180 (GHz), gain_180, "
+                  "f_osc (GHz), swing (V)",
                   ""]
         for row in rows:
             if row["corner"] == corner:
                 lines.append("   " + ", ".join(str(row[key]) for key in
-                             ("tail_ma", "follower_ma", "a0", "f180_ghz", "gain_180", "fosc_ghz", "amp_v")))
+                             ("share", "tail_a_ma", "tail_b_ma", "follower_ma", "f180_ghz", "gain_180",
+                              "fosc_ghz", "swing_v")))
         lines.append("")
     path.write_text("\n".join(lines))
 

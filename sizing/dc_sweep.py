@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------------
 # dc_sweep.py
-# Bias, converter and mirror headroom against control voltage
+# Tail split, follower sinks and headroom against control
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -10,162 +10,205 @@ import pathlib
 import re
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "sizing"))
 sys.path.insert(0, str(ROOT / "benches"))
 import kit  # noqa: E402
 import probes  # noqa: E402
 
-TOP_NETS = {"GND": "0"}
+CELLS = ["hyatune_vi", "hyatune_mirror", "hyatune_bias", "hyatune_core", "hyatune_driver", "hyatune"]
+BLOCKS = ("xvi", "xmirror", "xbias")
+STEP = 0.05
+POINTS = 31
+PRINT_EVERY = 3
 
-CELLS = ["hyatune_vi", "hyatune_mirror", "hyatune_bias",
-         "hyatune_core", "hyatune_driver", "hyatune"]
-BLOCKS = {"xvi", "xmirror", "xbias"}
-VCTRL = [0.0, 0.75, 1.5]
-BIAS_NETS = ["vcas", "vcasf", "bdrv", "bvi", "ifloor", "ispan", "itail"]
-VCE_MAX = 1.5
+# tail total at 27 C, PTAT
+TAIL_MA = 4.0
 
-# Every npn13G2 below this collector-emitter voltage is flagged as close to saturation.
-VCE_LOW = 0.3
+# share crossings that define the full scale in volts
+SHARE_LOW, SHARE_HIGH = 0.02, 0.98
 
-# A MOS carrying less than this is reported as off, not as out of saturation.
+# A MOS below this current is off and has no headroom to report.
 MOS_OFF = 1e-6
 
 BENCH = """
-vcc   vcc  0 {vdd}
+vcc    vcc  0 {vdd}
 bibias 0 ibias i = 100u*(temper+273.15)/300.15
-vin   vin  0 {vctrl}
-rin   vin  vctrl 1k
-xhy   vcc 0 vctrl ibias outp outn hyatune
-rlp   outp vcc 50
-rln   outn vcc 50
-clp   outp 0 20f
-cln   outn 0 20f
+vctl   ctl  0 0
+rctl   ctl  vctrl 1k
+xdut   vcc 0 vctrl ibias outp outn hyatune
+rlp    outp vcc 50
+rln    outn vcc 50
+cpp    outp 0 20f
+cpn    outn 0 20f
 """
 
 
+# ------------------------------------------------------------------ devices
+def devices():
+    """npn13G2 and MOS of the three blocks and the driver tail, by role."""
+    found = probes.kit_devices(top_nets=probes.TOP_NETS)
+    top = lambda net: f"{probes.INSTANCE}.{net}"   # noqa: E731
+    npn = [(p, n) for p, n, m, b in found if m == "npn13G2"]
+    roles = {
+        "tail_a": [p for p, n in npn if n[0] == top("itaila")],
+        "tail_b": [p for p, n in npn if n[0] == top("itailb")],
+        "sinks": [p for p, n in npn if n[0] in {top(x) for x in ("fap", "fan", "fbp", "fbn")}
+                  and p.startswith(top("xmirror"))],
+        "references": [p for p, n in npn if p.startswith(top("xmirror")) and n[0] == n[1]],
+        "driver": [p for p, n in npn if p.startswith(top("xdriver")) and n[1] == top("bdrv")],
+    }
+    for role, paths in roles.items():
+        if not paths:
+            raise RuntimeError(f"no device found for the role {role}")
+    blocks = {b: [(p, n, m) for p, n, m, blk in found if blk == b and (m == "npn13G2" or m.startswith("sg13_hv_"))]
+              for b in BLOCKS}
+    return roles, blocks
+
+
 # ------------------------------------------------------------------ deck
-def volt(node):
-    return "0" if node == "0" else f"$&v({node})"
+def node(net):
+    return "0" if net in ("0", "gnd") else f"v({net})"
 
 
-def deck(corner, vctrl, devices):
-    lines = ["* hyatune bias dc sweep", kit.header(corner), f".param vctrl={vctrl}"]
+def deck(corner, roles, blocks):
+    vectors = {}
+    for role, paths in roles.items():
+        for path in paths:
+            vectors[f"{role}:{path}"] = probes.qname(path, "ic")
+    for block, items in blocks.items():
+        for path, nets, model in items:
+            if model == "npn13G2":
+                vectors[f"vce:{block}:{path}"] = f"{node(nets[0])} - {node(nets[2])}"
+            else:
+                inner = f"@n.{path}.n{model}"
+                vectors[f"vds:{block}:{path}"] = f"abs({node(nets[0])} - {node(nets[2])})"
+                vectors[f"vdss:{block}:{path}"] = f"abs({inner}[vdss])"
+                vectors[f"ids:{block}:{path}"] = f"abs({inner}[ids])"
+    saves = sorted({s for v in vectors.values() for s in re.findall(r"@[\w.]+\[\w+\]", v)})
+    lines = ["* dc sweep of the control path", kit.header(corner)]
     lines += [(ROOT / "cells" / f"{name}.sp").read_text() for name in CELLS]
-    lines += [BENCH, ".control", "op"]
-    for path, nodes, model, _ in devices:
-        if model == "npn13G2":
-            lines.append(f"echo npn {path} {volt(nodes[0])} {volt(nodes[1])} {volt(nodes[2])}"
-                         f" $&@q.{path}.qnpn13g2[ic]")
-        elif model.startswith("sg13_hv_"):
-            lines.append(f"echo mos {path} {volt(nodes[0])} {volt(nodes[1])} {volt(nodes[2])}"
-                         f" $&@n.{path}.n{model}[vdss] $&@n.{path}.n{model}[ids]")
-    lines.append("echo nodes " + " ".join(f"$&v(xhy.{net})" for net in BIAS_NETS))
-    lines += ["echo supply $&i(vcc)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    lines += [BENCH, ".options reltol=1e-4", ".control", "save all " + " ".join(saves),
+              f"dc vctl 0 {STEP * (POINTS - 1):.2f} {STEP}"]
+    names = list(vectors)
+    for k, name in enumerate(names):
+        lines.append(f"let p{k} = {vectors[name]}")
+    lines.append("wrdata sweep.txt " + " ".join(f"p{k}" for k in range(len(names))))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n", names
 
 
-def point(job):
-    corner, vctrl, devices, out = job
-    folder = pathlib.Path(out) / f"{corner}_vctrl_{vctrl}"
-    log = kit.run(deck(corner, vctrl, devices), folder, "dc")
-    if "Transient op" in log:
-        raise RuntimeError(f"operating point found only by ngspice's transient fallback in {folder}")
-    blocks = {path: block for path, _, _, block in devices}
-    npn, mos = [], []
-    supply, nets = None, None
-    for line in log.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0] == "npn":
-            vc, vb, ve, ic = map(float, words[2:6])
-            npn.append((words[1], blocks[words[1]], vc - ve, vb - ve, ic))
-        elif words[0] == "mos":
-            vd, vg, vs, vdss, ids = map(float, words[2:7])
-            mos.append((words[1], blocks[words[1]], abs(vd - vs), vdss, abs(ids)))
-        elif words[0] == "supply":
-            supply = -float(words[1])
-        elif words[0] == "nodes":
-            nets = dict(zip(BIAS_NETS, map(float, words[1:])))
-    active = [d for d in devices if d[2] == "npn13G2" or d[2].startswith("sg13_hv_")]
-    if supply is None or nets is None or len(npn) + len(mos) != len(active):
-        raise RuntimeError(f"operating point incomplete in {folder}")
-    nets["vcc"] = kit.CORNERS[corner][2]
-    return corner, vctrl, npn, mos, supply, nets
+def run(job):
+    corner, out = job
+    roles, blocks = devices()
+    text, names = deck(corner, roles, blocks)
+    folder = pathlib.Path(out) / corner
+    kit.run(text, folder, "sweep")
+    raw = np.atleast_2d(np.loadtxt(folder / "sweep.txt"))
+    if raw.shape != (POINTS, 2 * len(names)):
+        raise RuntimeError(f"{corner}: sweep holds {raw.shape}, expected {(POINTS, 2 * len(names))}")
+    vctrl = raw[:, 0]
+    data = dict(zip(names, raw[:, 1::2].T))
+    return corner, vctrl, data, roles, blocks
 
 
 # ------------------------------------------------------------------ report
-def collector(npn, suffix):
-    return sum(ic for path, _, _, _, ic in npn if re.search(suffix, path))
+def crossing(v, share, level):
+    above = np.nonzero(share >= level)[0]
+    if len(above) == 0 or above[0] == 0:
+        return float("nan")
+    i = above[0]
+    return v[i - 1] + (level - share[i - 1]) * (v[i] - v[i - 1]) / (share[i] - share[i - 1])
 
 
-def report(corner, vctrl, npn, mos, supply, nets):
-    tail = collector(npn, r"xmirror\.xqt[1-4]$")
-    followers = (collector(npn, r"xmirror\.xqcp$"), collector(npn, r"xmirror\.xqcn$"))
-    reference = collector(npn, r"xmirror\.xqa$")
-    driver = collector(npn, r"xdriver\.xqt$")
-    print(f"\n== {corner}  VCTRL {vctrl:.2f} V")
-    print(f"   I_T {tail * 1e3:6.3f} mA   followers {followers[0] * 1e3:6.3f} {followers[1] * 1e3:6.3f} mA"
-          f"   reference A {reference * 1e3:6.3f} mA   driver tail {driver * 1e3:6.3f} mA"
-          f"   supply {supply * 1e3:6.2f} mA")
-    tail_vce = [vce for path, _, vce, _, _ in npn if re.search(r"xmirror\.xqt[1-4]$", path)]
-    print(f"   tail VCE {min(tail_vce):.3f} V   vcas VCC-{nets['vcc'] - nets['vcas']:.3f} V"
-          f"   vcasf {nets['vcasf']:.3f} V (VCC-{nets['vcc'] - nets['vcasf']:.3f})   bdrv {nets['bdrv']:.3f} V"
-          f"   bvi VCC-{nets['vcc'] - nets['bvi']:.3f} V   ifloor {nets['ifloor']:.3f} V"
-          f"   ispan {nets['ispan']:.3f} V   itail {nets['itail']:.3f} V")
+def total(data, role, paths):
+    return sum(data[f"{role}:{p}"] for p in paths)
 
-    print("   npn13G2                         block      VCE     VBE      IC (mA)")
-    for path, block, vce, vbe, ic in sorted(npn, key=lambda row: row[2]):
-        flag = " high" if vce > VCE_MAX else (" low" if vce < VCE_LOW else "")
-        print(f"   {path:32s} {block:8s} {vce:7.3f} {vbe:7.3f} {ic * 1e3:9.4f}{flag}")
 
-    print("   MOS                             block      VDS   VDSsat  margin   ID (mA)")
-    for path, block, vds, vdss, ids in sorted(mos, key=lambda row: row[2] - row[3]):
-        flag = " off" if ids < MOS_OFF else (" triode" if vds < vdss else "")
-        print(f"   {path:32s} {block:8s} {vds:7.3f} {vdss:7.3f} {vds - vdss:7.3f} {ids * 1e3:9.4f}{flag}")
-    return tail, followers
+def report(corner, vctrl, data, roles, blocks):
+    ptat = TAIL_MA * 1e-3 * (kit.CORNERS[corner][3] + 273.15) / 300.15
+    ia = total(data, "tail_a", roles["tail_a"])
+    ib = total(data, "tail_b", roles["tail_b"])
+    share = ia / (ia + ib)
+    ratio = (ia + ib) / ptat
+    sinks = np.array([data[f"sinks:{p}"] for p in roles["sinks"]])
+    refs = {p.split(".")[-1]: data[f"references:{p}"] for p in roles["references"]}
+    driver = total(data, "driver", roles["driver"])
+
+    least = {}
+    for block, items in blocks.items():
+        vce = [data[f"vce:{block}:{p}"] for p, _, m in items if m == "npn13G2"]
+        least[f"{block} VCE"] = np.min(vce, axis=0) if vce else np.full(POINTS, np.nan)
+        margins = []
+        for p, _, m in items:
+            if m.startswith("sg13_hv_"):
+                margin = data[f"vds:{block}:{p}"] - data[f"vdss:{block}:{p}"]
+                margins.append(np.where(data[f"ids:{block}:{p}"] > MOS_OFF, margin, np.inf))
+        least[f"{block} MOS"] = np.min(margins, axis=0) if margins else np.full(POINTS, np.nan)
+
+    print(f"\n== {corner}: currents in mA, headroom in V (least VCE of npn13G2, least VDS - VDSsat of MOS on)")
+    head = ["VCTRL", "ia", "ib", "sum/PTAT", "share", "sink", "ref A", "ref B"]
+    head += [k for k in refs if k not in ("xqra", "xqrb")] + list(least)
+    print("   " + " ".join(f"{h:>10s}" for h in head))
+    for i in range(0, POINTS, PRINT_EVERY):
+        row = [vctrl[i], ia[i] * 1e3, ib[i] * 1e3, ratio[i], share[i], sinks[:, i].mean() * 1e3,
+               refs.get("xqra", np.zeros(POINTS))[i] * 1e3, refs.get("xqrb", np.zeros(POINTS))[i] * 1e3]
+        row += [refs[k][i] * 1e3 for k in refs if k not in ("xqra", "xqrb")]
+        row += [least[k][i] for k in least]
+        print("   " + " ".join(f"{x:10.4f}" for x in row))
+
+    tight = {}
+    for block, items in blocks.items():
+        for p, _, m in items:
+            if m.startswith("sg13_hv_"):
+                margin = np.where(data[f"ids:{block}:{p}"] > MOS_OFF,
+                                  data[f"vds:{block}:{p}"] - data[f"vdss:{block}:{p}"], np.inf)
+                if np.min(margin) < 0:
+                    tight[p] = (vctrl[np.argmin(margin)], np.min(margin))
+    for p, (v, m) in tight.items():
+        print(f"   {p} leaves saturation: {m:.3f} V at VCTRL {v:.2f} V")
+
+    v_low, v_high = crossing(vctrl, share, SHARE_LOW), crossing(vctrl, share, SHARE_HIGH)
+    mean_sink = sinks.mean(axis=0)
+    return {
+        "corner": corner, "share0": share[0], "share15": share[-1],
+        "v_low": v_low, "v_high": v_high, "full_scale": v_high - v_low,
+        "sum_min": ratio.min(), "sum_max": ratio.max(),
+        "sink0": mean_sink[0] * 1e3, "sink15": mean_sink[-1] * 1e3,
+        "sink_spread": (sinks.max(axis=0) - sinks.min(axis=0)).max() * 1e3,
+        "rising": bool(np.all(np.diff(mean_sink) > 0)), "driver": driver.min() * 1e3,
+    }
 
 
 def main():
-    parser = argparse.ArgumentParser(description="dc headroom of vi, bias and mirror under the core")
+    parser = argparse.ArgumentParser(description="tail split, follower sinks and headroom against VCTRL")
     parser.add_argument("--corners", nargs="*", default=list(kit.CORNERS))
-    parser.add_argument("--vctrl", nargs="*", type=float, default=VCTRL)
-    parser.add_argument("--jobs", type=int, default=3)
-    parser.add_argument("--out", default="build/blocks/dc_sweep")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", default="build/dcsweep")
     args = parser.parse_args()
 
-    devices = probes.kit_devices(instance="xhy", top_nets=TOP_NETS)
-    jobs = [(c, v, devices, args.out) for c in args.corners for v in args.vctrl]
     with concurrent.futures.ProcessPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(point, jobs))
+        results = list(pool.map(run, [(c, args.out) for c in args.corners]))
+    rows = [report(*r) for r in results]
 
-    summary, blocks = [], []
-    for corner, vctrl, npn, mos, supply, nets in results:
-        tail, followers = report(corner, vctrl, npn, mos, supply, nets)
-        worst = max(npn, key=lambda row: row[2])
-        summary.append((corner, vctrl, tail, followers, worst, supply))
-        for block in sorted(BLOCKS):
-            vce = [row for row in npn if row[1] == block]
-            margin = [row for row in mos if row[1] == block and row[4] >= MOS_OFF]
-            low = min(vce, key=lambda row: row[2]) if vce else None
-            tight = min(margin, key=lambda row: row[2] - row[3]) if margin else None
-            blocks.append((corner, vctrl, block, low, max(row[2] for row in vce) if vce else None, tight))
-
-    print("\n== headroom of the three blocks: least VCE, largest VCE, least MOS VDS - VDSsat")
-    print("   corner   VCTRL  block      VCE min (V)  device            VCE max (V)  margin (V)  device")
-    for corner, vctrl, block, low, high, tight in blocks:
-        low_text = f"{low[2]:8.3f}     {low[0].split('.')[-1]:16s}" if low else " " * 29
-        high_text = f"{high:8.3f}" if high is not None else " " * 8
-        tight_text = f"{tight[2] - tight[3]:9.3f}   {tight[0].split('.')[-1]}" if tight else ""
-        print(f"   {corner:8s} {vctrl:5.2f}  {block:8s} {low_text}  {high_text}  {tight_text}")
-
-    print("\n== summary: currents and the largest VCE of any npn13G2")
-    print("   corner   VCTRL   I_T (mA)  I_fp (mA)  I_fn (mA)  VCE max (V)  device            supply (mA)")
-    for corner, vctrl, tail, followers, worst, supply in summary:
-        print(f"   {corner:8s} {vctrl:5.2f}  {tail * 1e3:8.3f}  {followers[0] * 1e3:9.3f}"
-              f"  {followers[1] * 1e3:9.3f}  {worst[2]:11.3f}  {worst[0][4:]:16s}  {supply * 1e3:11.2f}")
+    print(f"\n== summary: share ends, full scale between shares {SHARE_LOW} and {SHARE_HIGH}, sum against PTAT")
+    print("   corner    share@0  share@1.5  V(2%)  V(98%)  FS (V)  sum/PTAT min..max  sink@0  sink@1.5"
+          "  span  sinks apart  rising  driver tail")
+    for r in rows:
+        print(f"   {r['corner']:8s} {r['share0']:8.4f} {r['share15']:9.4f} {r['v_low']:6.3f} {r['v_high']:7.3f}"
+              f" {r['full_scale']:7.3f}   {r['sum_min']:6.3f}..{r['sum_max']:6.3f}    {r['sink0']:6.3f}"
+              f"  {r['sink15']:8.3f} {r['sink15'] - r['sink0']:5.3f}  {r['sink_spread']:10.4f}  {str(r['rising']):6s}"
+              f"  {r['driver']:8.2f} mA")
+    scales = [r["full_scale"] for r in rows]
+    if any(np.isnan(scales)):
+        print("full scale: a share crossing lies outside the sweep")
+        return 1
+    print(f"full scale over the corners: {min(scales):.3f} to {max(scales):.3f} V, "
+          f"largest over least {max(scales) / min(scales):.3f}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -78,3 +78,61 @@ def test_harmonic_rms_of_a_cosine_is_one_over_root_two():
     assert rms[0] == pytest.approx(1 / math.sqrt(2))
     assert rms[1] == pytest.approx(0.0, abs=1e-12)
     assert rms[2] == pytest.approx(0.5 / math.sqrt(2))
+
+
+# ------------------------------------------------------------------ cycle averages
+def test_periodic_mean_recovers_a_waveform_locked_to_the_cycle():
+    time = ngspice_time(2e-9, 0.25e-12)
+    reference = (time, np.sin(2 * np.pi * F17 * time))
+    current = 1e-3 + 0.5e-3 * np.cos(2 * np.pi * F17 * time)
+    found = pnoise.periodic_mean(reference, time, current, 0.2e-9, 1.9e-9, 360)
+    phase = np.linspace(0, 2 * np.pi, 360, endpoint=False)
+    # a rising zero of sin is phase zero, where cos is at its peak
+    assert found == pytest.approx(1e-3 + 0.5e-3 * np.cos(phase), abs=2e-6)
+
+
+def test_periodic_mean_of_a_shifted_waveform_is_shifted():
+    time = ngspice_time(2e-9, 0.25e-12)
+    reference = (time, np.sin(2 * np.pi * F17 * time))
+    current = 1e-3 + 0.5e-3 * np.sin(2 * np.pi * F17 * time)
+    found = pnoise.periodic_mean(reference, time, current, 0.2e-9, 1.9e-9, 4)
+    assert found == pytest.approx([1e-3, 1.5e-3, 1e-3, 0.5e-3], abs=2e-6)
+
+
+def test_periodic_mean_needs_two_whole_cycles():
+    time = ngspice_time(2e-9, 0.25e-12)
+    reference = (time, np.sin(2 * np.pi * F17 * time))
+    with pytest.raises(pnoise.MeasurementFailed):
+        pnoise.periodic_mean(reference, time, np.ones_like(time), 1.0e-9, 1.0e-9 + 1.5 * PERIOD, 64)
+
+
+# ------------------------------------------------------------------ weighted shot noise
+def test_shot_noise_on_half_the_cycle_doubles_its_rms_weight():
+    grid = 720
+    isf = np.r_[np.ones(grid // 2), np.zeros(grid // 2)]
+    current = np.r_[2e-3 * np.ones(grid // 2), np.zeros(grid // 2)]
+    weighted, mean = pnoise.weighted_isf(isf, current)
+    assert mean == pytest.approx(1e-3)
+    # stationary: mean(isf^2) = 0.5; the current flows only where the ISF is 1
+    assert np.mean(weighted ** 2) == pytest.approx(1.0)
+
+
+def test_shot_noise_where_the_isf_is_zero_weighs_nothing():
+    grid = 720
+    isf = np.r_[np.ones(grid // 2), np.zeros(grid // 2)]
+    current = np.r_[np.zeros(grid // 2), 2e-3 * np.ones(grid // 2)]
+    weighted, _ = pnoise.weighted_isf(isf, current)
+    assert np.mean(weighted ** 2) == pytest.approx(0.0)
+
+
+def test_steady_current_leaves_the_isf_alone():
+    isf = np.sin(np.linspace(0, 2 * np.pi, 64, endpoint=False))
+    weighted, mean = pnoise.weighted_isf(isf, np.full(64, 3e-3))
+    assert mean == pytest.approx(3e-3)
+    assert weighted == pytest.approx(isf)
+
+
+@pytest.mark.parametrize("current", [np.full(64, -1e-3), np.full(63, 1e-3), np.r_[np.nan, np.ones(63)]])
+def test_negative_short_or_garbled_current_fails(current):
+    with pytest.raises(pnoise.MeasurementFailed):
+        pnoise.weighted_isf(np.ones(64), current)
