@@ -3,15 +3,19 @@
 # Hyatune builds, tables, benches and sign-off
 # ------------------------------------------------------------------------------
 
-PYTHON  ?= python3
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
-comma   := ,
-DECKS   := benches/osc.sp benches/sweep.sp benches/loop.sp benches/startup.sp benches/finesweep.sp
-LONG    := benches/long.toml
+PYTHON          ?= python3
+CONFIGS         := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS         := tt ss_hot ss_cold ff_cold ff_hot
+comma           := ,
+DECKS           := benches/osc.sp benches/sweep.sp benches/loop.sp benches/startup.sp benches/finesweep.sp
+LONG            := benches/long.toml
+CROSSED         := benches/crossed.toml
+CROSSED_CORNERS := xc_slow_cold_high,xc_fast_hot_low,xc_fast_passives,xc_slow_passives
+CROSSED_OUT     ?= build/crossed
+JOBS            ?= 2
 
 .PHONY: main test pytest signoff layout layout-png probes probes-check tables oppoint dcsweep constant-ibias no-imbalance \
-	finesweep mismatch clean
+	finesweep mismatch crossed clean
 
 # whole circuit at the typical corner: frequency range, supply power, output power
 main:
@@ -63,19 +67,19 @@ dcsweep:
 constant-ibias:
 	@mkdir -p build
 	-signoff sim signoff/hyatune.toml osc --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 \
-		--at ibias_ptat=0 --out build/constant_ibias -j 2 2>&1 | tee build/constant_ibias.txt
+		--at ibias_ptat=0 --out build/constant_ibias -j $(JOBS) 2>&1 | tee build/constant_ibias.txt
 
 # start-up with the imbalance resistor left open, failures recorded
 no-imbalance:
 	@mkdir -p build
 	-signoff sim signoff/hyatune.toml startup --corner tt --samples 0 --at imbalance_mv=0 \
-		--out build/no_imbalance -j 2 2>&1 | tee build/no_imbalance.txt
+		--out build/no_imbalance -j $(JOBS) 2>&1 | tee build/no_imbalance.txt
 
 # frequency along a slow control ramp at every corner, largest step between 10 mV bins
 finesweep:
 	@mkdir -p build/finesweep
 	signoff sim $(LONG) finesweep --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 \
-		--out build/finesweep/runs -j 2 > build/finesweep/summary.txt 2>&1; \
+		--out build/finesweep/runs -j $(JOBS) > build/finesweep/summary.txt 2>&1; \
 		status=$$?; cat build/finesweep/summary.txt; exit $$status
 	@for run in build/finesweep/runs/spec/finesweep/*/; do \
 		cp $$run/finesweep.csv build/finesweep/$$(basename $$run).csv || exit 1; \
@@ -87,9 +91,22 @@ finesweep:
 mismatch:
 	@mkdir -p build/mismatch
 	-signoff sim signoff/hyatune.toml osc --corner tt --samples 30 --at vctrl=0,1.5 \
-		--out build/mismatch/runs -j 2 > build/mismatch/sim.txt 2>&1
+		--out build/mismatch/runs -j $(JOBS) > build/mismatch/sim.txt 2>&1
 	$(PYTHON) benches/mismatch.py build/mismatch/runs --samples 30 --csv build/mismatch/spread.csv \
 		> build/mismatch/summary.txt; status=$$?; cat build/mismatch/summary.txt; exit $$status
+
+# Each block's shortest bench once at the crossed corners: osc at both control ends for the
+# whole circuit, loop for the core, ctrlnoise for the converter. Failures are recorded, not fatal.
+crossed:
+	@mkdir -p $(CROSSED_OUT)
+	@for bench in osc loop ctrlnoise; do \
+		case $$bench in ctrlnoise) at="";; *) at="--at vctrl=0,1.5";; esac; \
+		echo "== crossed $$bench"; \
+		signoff sim $(CROSSED) $$bench --corner $(CROSSED_CORNERS) --samples 0 $$at \
+			--out $(CROSSED_OUT)/$$bench -j $(JOBS) > $(CROSSED_OUT)/$$bench.txt 2>&1; \
+		echo "exit $$?" >> $(CROSSED_OUT)/$$bench.txt; \
+		cat $(CROSSED_OUT)/$$bench.txt; \
+	done
 
 clean:
 	rm -rf build

@@ -50,18 +50,19 @@ HARMONICS              = 4
 # nets of the bench on the ports of hyatune, in order
 BENCH_NETS = ("vcc", "0", "vctrl", "ibias", "outp", "outn")
 
-# Charge per injection, small enough that doubling it moves the ISF by a few percent.
-# The follower bases carry only a few fF, bootstrapped by the follower, so they take a twentieth.
-# The tails are the least sensitive nodes, and 1 fC there moved the phase too little to
-# read against the simulator's own scatter, so they take three times as much.
+# Charge per injection, for phase steps of some milliradians up to about 20 mrad. The
+# amplitude relaxes over a few cycles after each kick and drags the phase by a few percent
+# of the last step. The slow path's nodes turn nonlinear first: 0.5 fC at the slow follower
+# base and 6 fC at its emitter left the phase ringing at some phases of the cycle, so they
+# take less, and come last in the check run after the smaller steps.
 INJECTIONS = {
     "colp":  1e-15,
-    "bfa":   0.05e-15,
-    "bfb":   0.05e-15,
+    "bfa":   0.15e-15,
     "fap":   1e-15,
-    "fbp":   1e-15,
-    "taila": 3e-15,
-    "tailb": 3e-15,
+    "taila": 2e-15,
+    "tailb": 2.5e-15,
+    "fbp":   1.5e-15,
+    "bfb":   0.1e-15,
 }
 
 
@@ -91,27 +92,17 @@ class Topology:
             if self.core_nets[inner] != self.core_nets[outer]:
                 raise pnoise.MeasurementFailed(f"hyatune does not join {inner} to {outer}")
 
-        npn = [one for one in core if one.model == "npn13g2"]
-        rppd = [one for one in core if one.model == "rppd"]
-        self.pairs, self.followers, self.base_resistors = {}, {}, {}
-        for path, base, tail, output in (("a", "inpa", "itaila", "fap"), ("b", "inpb", "itailb", "fbp")):
-            self.pairs[path] = [one for one in npn if one.nodes[1] == base and one.nodes[2] == tail]
-            self.followers[path] = [one for one in npn if one.nodes[0] == "vcc" and one.nodes[2] == output]
-            bases = {one.nodes[1] for one in self.followers[path]}
-            if len(bases) != 1:
-                raise pnoise.MeasurementFailed(f"no single follower base behind {output}")
-            self.base_resistors[path] = [one for one in rppd if set(one.nodes[:2]) == {"colp", *bases}]
-            setattr(self, f"follower_base_{path}", bases.pop())
-        collectors = {one.nodes[0] for path in "ab" for one in self.pairs[path]}
-        self.cascode = [one for one in npn if one.nodes[0] == "ccp" and one.nodes[2] in collectors]
-        self.cascode_bases = [one for one in npn if one.nodes[1] == "vcas"]
-        self.loads = [one for one in rppd if set(one.nodes[:2]) == {"vcc", "colp"}]
-        for role, found in (("pair A", self.pairs["a"]), ("pair B", self.pairs["b"]),
-                            ("fast follower", self.followers["a"]), ("slow follower", self.followers["b"]),
-                            ("R_BF", self.base_resistors["a"]), ("R_BS", self.base_resistors["b"]),
-                            ("cascode", self.cascode), ("load", self.loads)):
-            if not found:
-                raise pnoise.MeasurementFailed(f"no {role} found in hyatune_core")
+        # every core device in a group by its nets, so an extracted core needs no device names
+        self.groups = pnoise.core_groups(core, pnoise.elements(netlist_text, "hyatune_core"))
+        side = {role: sides["p"] for role, sides in self.groups.items()}
+        self.pairs = {"a": side["pair_a"], "b": side["pair_b"]}
+        self.followers = {"a": side["follower_fast"], "b": side["follower_slow"]}
+        self.base_resistors = {"a": side["base_fast"], "b": side["base_slow"]}
+        self.follower_base_a = self.followers["a"][0].nodes[1]
+        self.follower_base_b = self.followers["b"][0].nodes[1]
+        self.cascode = side["cascode"]
+        self.cascode_bases = self.groups["cascode"]["p"] + self.groups["cascode"]["n"]
+        self.loads = side["load"]
 
         self.driver_path = f"xdut.{driver_instance.name}"
         self.driver_nets = dict(zip(driver_ports, driver_instance.nodes))
@@ -383,7 +374,9 @@ def injection_runs(corner, topology, vctrl, imbalance, period):
     """
     spacing = CYCLES_APART * period + period / PHASES
     charge_time = PULSE_WIDTH + PULSE_EDGE
-    nodes = list(topology.injected.items())
+    if set(topology.injected) != set(INJECTIONS):
+        raise pnoise.MeasurementFailed("the injected nodes and their charges do not match")
+    nodes = [(key, topology.injected[key]) for key in INJECTIONS]
 
     def source(index, node, amplitude, delay, repeat):
         return (f"iinj{index} 0 {node} pulse(0 {amplitude:.6g} {delay:.9g} {PULSE_EDGE:g} {PULSE_EDGE:g} "
@@ -415,8 +408,11 @@ def injection_runs(corner, topology, vctrl, imbalance, period):
     starts = SETTLE + np.arange(PHASES) * spacing
     centres = starts + PULSE_EDGE + 0.5 * PULSE_WIDTH
     stop = SETTLE + PHASES * spacing - 0.5 * period
+    # The check run moves from node to node, so it waits twice as long between injections
+    # for one node's kick to die out before the next; its times stay on the reference's pulses.
+    check_spacing = 2 * spacing
     check_count = CHECK_ROUNDS * len(nodes)
-    check_stop = SETTLE + check_count * spacing - 0.5 * period
+    check_stop = SETTLE + check_count * check_spacing - 0.5 * period
     reference = wave("isf_reference", source(0, "dummy", 1e-3, SETTLE, spacing), max(stop, check_stop), True)
     time, vd = reference
     first = measure.amplitude(time, vd, start=SETTLE - WINDOW_CYCLES * period, stop=SETTLE)
@@ -435,10 +431,10 @@ def injection_runs(corner, topology, vctrl, imbalance, period):
             f"mean {isf[key][1].dc * 1e-12:.3f} rad/pC")
 
     # every node at twice its charge, one after another, CHECK_ROUNDS times
-    sources = "".join(source(index, net, 2 * INJECTIONS[key] / charge_time, SETTLE + index * spacing,
-                             len(nodes) * spacing) for index, (key, net) in enumerate(nodes))
+    sources = "".join(source(index, net, 2 * INJECTIONS[key] / charge_time, SETTLE + index * check_spacing,
+                             len(nodes) * check_spacing) for index, (key, net) in enumerate(nodes))
     doubled = wave("isf_double", sources, check_stop)
-    check_starts = SETTLE + np.arange(check_count) * spacing
+    check_starts = SETTLE + np.arange(check_count) * check_spacing
     check_phases, check = pnoise.injection_steps(reference, doubled, check_starts + PULSE_EDGE + 0.5 * PULSE_WIDTH,
                                                  check_starts, check_stop, period, WINDOW_CYCLES)
     linearity = {}
@@ -465,7 +461,8 @@ def quasi_static(corner, topology, voltages):
     The terminal currents of a transient carry the charging of the junctions too, which is not
     shot noise, so the transport currents are read from the device's DC characteristic. The
     sweep runs without self-heating: the junction's temperature follows the mean power, not
-    the cycle, and its offset scales the current by a constant that the weighting divides out.
+    the cycle, and its offset scales the current by a constant, which to_operating_point
+    takes out.
     """
     sweep, lines, names = [], [f"dc vsweep {SWEEP_FROM} {SWEEP_TO} 0.002"], []
     for group, devices in topology.weighted.items():
@@ -474,7 +471,9 @@ def quasi_static(corner, topology, voltages):
         sweep += [f"x{group} c{group} b{group} 0 0 {devices[0].model} {' '.join(devices[0].params)} selft=0",
                   f"vce{group} c{group} 0 dc {vce:.6f}", f"eb{group} b{group} 0 vsweep 0 1"]
         names += [f"{group}_c", f"{group}_b"]
-        lines += [f"let {group}_c = @q.x{group}.qnpn13g2[ic]", f"let {group}_b = @q.x{group}.qnpn13g2[ib]"]
+        # device parameters after a dc sweep hold its last point only, so the currents are
+        # read from the sources that drive the collector and the base
+        lines += [f"let {group}_c = -i(vce{group})", f"let {group}_b = -i(eb{group})"]
     deck = (f"* npn13G2 characteristics\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
             "vsweep vsweep 0 dc 0\n" + "\n".join(sweep) + "\n" +
             pnoise.control(*lines, "set wr_singlescale", "set wr_vecnames", "wrdata sweep.txt " + " ".join(names)))
@@ -511,6 +510,25 @@ def harmonics(name, sensitivity, densities):
     densities = np.append(densities, np.full(parts.size, densities[-1]))[:parts.size]
     return [measure.WhiteSource(f"{name}_{n + 1}", float(part), float(density), 1.0)
             for n, (part, density) in enumerate(zip(parts, densities))]
+
+
+def to_operating_point(waveforms, point):
+    """Each current over the cycle scaled so that its mean is the operating point's current.
+
+    The tail and the sinks fix the mean currents, and the sweep, run without self-heating,
+    gives the shape. A mean far from the operating point's means that the waveform is not
+    the device's current, which stops the bench.
+    """
+    scaled = {}
+    for name, waveform in waveforms.items():
+        group, terminal = name.rsplit("_", 1)
+        ratio = point[f"{group}_i{terminal}"] / float(np.mean(waveform))
+        if not 0.5 < ratio < 2.0:
+            raise pnoise.MeasurementFailed(f"{name}: the mean over the cycle is {1 / ratio:.3g} times the "
+                                           "operating point's current")
+        say(f"{name}: the mean over the cycle is {1 / ratio:.3f} times the operating point's current")
+        scaled[name] = waveform * ratio
+    return scaled
 
 
 def frequency_noise(name, density_hz2):
@@ -571,10 +589,14 @@ def main():
         "source":         [frequency_noise("source", bias["source"])],
         "driver":         [white("driver_base", colp, 4 * CHARGE * point["driver_ib"])],
     }
+    covered = {name.removeprefix("core_") for name in groups if name.startswith("core_")}
+    if covered != set(topology.groups):
+        raise pnoise.MeasurementFailed("core groups without a noise line: " +
+                                       ", ".join(sorted(set(topology.groups) ^ covered)))
     stationary = total([source for sources in groups.values() for source in sources])
 
     # the same shot noise with each density following its device's current over the cycle
-    w = waveforms
+    w = to_operating_point(waveforms, point)
     groups["core_pair_a"] = [shot("pair_a_collector", colp - taila, w["paira_c"]),
                              shot("pair_a_base", fap - taila, w["paira_b"])]
     groups["core_pair_b"] = [shot("pair_b_collector", colp - tailb, w["pairb_c"]),

@@ -5,8 +5,11 @@
 # ------------------------------------------------------------------------------
 
 """Flattens the top cell from the cell netlists and rewrites the generated sections
-of the benches: VCE probes of every npn13G2, the pair's small-signal gain, the tail
-currents and the two chains of the loop bench."""
+of the benches: VCE probes of every npn13G2, the tail currents and the pair's gain
+taken from them, and the two chains of the loop bench.
+
+Core and mirror are simulated from their extracted layouts, whose devices carry no
+schematic names, so every section reads labelled nets only."""
 
 import argparse
 import pathlib
@@ -24,10 +27,13 @@ INSTANCE = "xdut"
 TOP_NETS = {"GND": "0"}
 
 # core ports that the sections look for
-PAIR_INPUTS = ("inpa", "inpb")          # the p side of both pairs
 TAILS = ("itaila", "itailb")
 CASCODE_OUTPUTS = ("ccp", "ccn")
 COLLECTORS = ("colp", "coln")
+
+# replica of the tail emitter resistors, read at this voltage
+REPLICA_V = 0.1
+BOLTZMANN_EV = 8.617333e-5
 
 
 # ------------------------------------------------------------------ netlist
@@ -84,7 +90,7 @@ def flatten(subckts, top, prefix, netmap, found, block=None):
             inner = dict(zip(subckts[cell]["ports"], mapped))
             flatten(subckts, cell, path, inner, found, block or name)
         else:
-            found.append((path, mapped, cell, block or name))
+            found.append((path, mapped, cell, block or name, subckts[top]["params"][name]))
     return found
 
 
@@ -98,7 +104,14 @@ def kit_devices(top=TOP, instance=INSTANCE, top_nets=None, subckts=None):
     """(device path, nets, model, block) for every kit device under the instance."""
     subckts = subckts or read_subckts(cell_paths())
     netmap = top_netmap(subckts, top_nets or {}, top)
-    return flatten(subckts, top, instance, netmap, [])
+    return [device[:4] for device in flatten(subckts, top, instance, netmap, [])]
+
+
+def kit_params(top=TOP, instance=INSTANCE, top_nets=None, subckts=None):
+    """Sizes of every kit device under the instance, by device path."""
+    subckts = subckts or read_subckts(cell_paths())
+    netmap = top_netmap(subckts, top_nets or {}, top)
+    return {device[0]: device[4] for device in flatten(subckts, top, instance, netmap, [])}
 
 
 def npn_list(top=TOP, instance=INSTANCE, top_nets=None, subckts=None):
@@ -124,27 +137,100 @@ def core_port_net(subckts, port, top_nets=None):
     return netmap.get(net, f"{INSTANCE}.{net}")
 
 
-def core_npn(subckts):
-    name, _ = core_instance(subckts)
-    return [d for d in npn_list(top_nets=TOP_NETS, subckts=subckts) if d[0].startswith(f"{INSTANCE}.{name}.")]
-
-
 def vnet(net):
     return "0" if net in ("0", "gnd") else f"v({net})"
 
 
-def qname(path, parameter):
-    return f"@q.{path}.qnpn13g2[{parameter}]"
+# ------------------------------------------------------------------ tails
+def tail_emitters(subckts):
+    """Emitter nets of the mirror devices that feed each tail node, and their resistor's sizes.
+
+    The tail current is read as the voltage across these emitter resistors over a replica's
+    resistance, so it holds on an extracted mirror where the devices have no names.
+    """
+    devices = kit_devices(top_nets=TOP_NETS, subckts=subckts)
+    sizes = kit_params(top_nets=TOP_NETS, subckts=subckts)
+    found = {}
+    for port in TAILS:
+        net = core_port_net(subckts, port)
+        emitters = [nets[2] for _, nets, model, _ in devices if model == "npn13G2" and nets[0] == net]
+        if not emitters:
+            raise SystemExit(f"probes: no mirror device feeds the tail node {net}")
+        found[port] = []
+        for emitter in emitters:
+            resistors = [path for path, nets, model, _ in devices
+                         if model == "rppd" and emitter in nets[:2] and set(nets[:2]) == {emitter, "0"}]
+            if len(resistors) != 1:
+                raise SystemExit(f"probes: {emitter} has {len(resistors)} resistors to ground, one is needed")
+            found[port].append((emitter, tuple(sizes[resistors[0]])))
+    return found
 
 
-# ------------------------------------------------------------------ sections
+def replicas(subckts):
+    """Replica index of each distinct emitter resistor size."""
+    sizes = sorted({size for emitters in tail_emitters(subckts).values() for _, size in emitters})
+    return {size: index for index, size in enumerate(sizes)}
+
+
+def tail_section(subckts):
+    """Replica emitter resistors, the thermal voltage, and the nets that the tail sums read."""
+    emitters = tail_emitters(subckts)
+    lines = [BEGIN]
+    for size, index in replicas(subckts).items():
+        lines.append(f"vreplica{index} replica{index} 0 dc {REPLICA_V:g}")
+        lines.append(f"xreplica{index} replica{index} 0 0 rppd {' '.join(size)}")
+    lines.append(f"bthermal thermal 0 v = {BOLTZMANN_EV:g}*(temper+273.15)")
+    saves = [f"v({emitter})" for port in TAILS for emitter, _ in emitters[port]]
+    saves += [f"i(vreplica{index})" for index in replicas(subckts).values()] + ["v(thermal)"]
+    for start in range(0, len(saves), 6):
+        lines.append(".save " + " ".join(saves[start:start + 6]))
+    lines.append(END)
+    return "\n".join(lines)
+
+
+def tail_lets(subckts):
+    """tail_a and tail_b from the emitter-resistor voltages, each over its replica's resistance."""
+    emitters = tail_emitters(subckts)
+    index = replicas(subckts)
+    lines = [f"let conductance{n} = -i(vreplica{n}) / {REPLICA_V:g}" for n in index.values()]
+    for port, name in zip(TAILS, ("tail_a", "tail_b")):
+        terms = " + ".join(f"v({emitter}) * conductance{index[size]}" for emitter, size in emitters[port])
+        lines.append(f"let {name} = {terms}")
+    return lines
+
+
+def tail_sum_section(subckts):
+    """tail_a and tail_b: the current that each mirror output takes from its tail node."""
+    return "\n".join([BEGIN, *tail_lets(subckts), END])
+
+
+def gm_section(subckts):
+    """gm_pair: gm of the p side of the pair at a balanced operating point.
+
+    Each side of the pair that carries the tail takes half of it, so the p sides of both
+    pairs together give (I_A + I_B) / (2 Vt); the emitter and base resistances are left out.
+    """
+    return "\n".join([BEGIN, *tail_lets(subckts), "let gm_pair = (tail_a + tail_b) / (2 * v(thermal))", END])
+
+
+# ------------------------------------------------------------------ collector-emitter voltage
 def vce_section(subckts):
+    """Largest VCE over the run for each collector and emitter pair of nets.
+
+    Devices in parallel share one probe; the printed names are the schematic's, because the
+    extracted core and mirror carry none.
+    """
+    groups = {}
+    for path, collector, base, emitter in npn_list(top_nets=TOP_NETS, subckts=subckts):
+        groups.setdefault((collector, emitter), []).append(path)
     lines = [BEGIN, "let vce_max_v = -1"]
-    for index, (path, collector, base, emitter) in enumerate(npn_list(top_nets=TOP_NETS, subckts=subckts)):
+    for index, ((collector, emitter), paths) in enumerate(groups.items()):
         lines.append(f"let vce_{index} = vecmax({vnet(collector)} - {vnet(emitter)})")
         lines.append(f"if vce_{index} > vce_max_v")
         lines.append(f"  let vce_max_v = vce_{index}")
-        lines.append(f"  set vce_device = {path}")
+        lines.append(f"  set vce_collector = {collector}")
+        lines.append(f"  set vce_emitter = {emitter}")
+        lines.append(f"  set vce_device = ( {' '.join(paths)} )")
         lines.append("end")
     lines.append(END)
     return "\n".join(lines)
@@ -160,41 +246,7 @@ def save_section(subckts):
     return "\n".join(lines)
 
 
-def gm_section(subckts):
-    """gm_pair: summed gm of the p side of both pairs at the operating point."""
-    inputs = {core_port_net(subckts, port) for port in PAIR_INPUTS}
-    devices = [path for path, _, base, _ in core_npn(subckts) if base in inputs]
-    if not devices:
-        raise SystemExit("probes: no pair device on the core's p inputs")
-    terms = " + ".join(qname(path, "gm") for path in devices)
-    return "\n".join([BEGIN, f"let gm_pair = {terms}", END])
-
-
-def tail_section(subckts):
-    """Saved emitter currents of the pair devices on each tail node."""
-    lines = [BEGIN]
-    for port in TAILS:
-        net = core_port_net(subckts, port)
-        devices = [path for path, _, _, emitter in core_npn(subckts) if emitter == net]
-        if not devices:
-            raise SystemExit(f"probes: no pair device on the tail node {net}")
-        for path in devices:
-            lines.append(f".save {qname(path, 'ie')}")
-    lines.append(END)
-    return "\n".join(lines)
-
-
-def tail_sum_section(subckts):
-    """tail_a and tail_b: the current that each tail node takes from the pairs."""
-    lines = [BEGIN]
-    for port, name in zip(TAILS, ("tail_a", "tail_b")):
-        net = core_port_net(subckts, port)
-        devices = [path for path, _, _, emitter in core_npn(subckts) if emitter == net]
-        lines.append(f"let {name} = -(" + " + ".join(qname(path, "ie") for path in devices) + ")")
-    lines.append(END)
-    return "\n".join(lines)
-
-
+# ------------------------------------------------------------------ loop
 def loop_section(subckts):
     """Two chains of the top cell's blocks, the loop opened at the cascode collectors.
 

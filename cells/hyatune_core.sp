@@ -34,14 +34,14 @@ xrlp  vcc  colp gnd rppd w=4u l=2.05u       ; 150 Ohm, swing for phase noise, ga
 xrln  vcc  coln gnd rppd w=4u l=2.05u
 
 * fast return path
-xrbfp colp bfap gnd rppd w=1.18u l=2.86u    ; R_BF 0.68 kOhm, 0.85 of the plan for extraction
-xrbfn coln bfan gnd rppd w=1.18u l=2.86u
+xrbfp colp bfap gnd rppd w=1.18u l=1.61u    ; R_BF 0.41 kOhm, fast end at ss_hot after extraction
+xrbfn coln bfan gnd rppd w=1.18u l=1.61u
 xqfap vcc  bfap fap   gnd npn13G2 Nx=3      ; fT still rises over 0.6 to 3.1 mA
 xqfan vcc  bfan fan   gnd npn13G2 Nx=3
 
 * slow return path
-xrbsp colp bfbp gnd rppd w=1.18u l=5.18u    ; R_BS 1.19 kOhm, paths stay 1.45:1 apart
-xrbsn coln bfbn gnd rppd w=1.18u l=5.18u
+xrbsp colp bfbp gnd rppd w=1.18u l=3.03u    ; R_BS 0.72 kOhm, 1.75 times R_BF so the paths stay close
+xrbsn coln bfbn gnd rppd w=1.18u l=3.03u
 xqfbp vcc  bfbp fbp   gnd npn13G2 Nx=3
 xqfbn vcc  bfbn fbn   gnd npn13G2 Nx=3
 

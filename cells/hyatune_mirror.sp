@@ -47,15 +47,9 @@ xqs4  c4   ifloor es4 gnd   npn13G2 Nx=4
 xrs4  es4  gnd  gnd       rppd w=10u l=4.53u
 
 * sink cascodes
-xqk1  fap  vcasf c1  gnd  npn13G2 Nx=4      ; keeps the sink under 1.5 V with the swing
-xqk2  fan  vcasf c2  gnd  npn13G2 Nx=4
-xqk3  fbp  vcasf c3  gnd  npn13G2 Nx=4
-xqk4  fbn  vcasf c4  gnd  npn13G2 Nx=4
-
-* estimated wire loads
-xcw1  itra   gnd cparasitic c=10f           ; reference rows to the tail rows
-xcw2  itrb   gnd cparasitic c=10f
-xcw3  ifloor gnd cparasitic c=10f           ; sink bases across the array
-xcw4  ispan  gnd cparasitic c=5f
+xqk1  fap  vcasf c1  gnd  npn13G2 Nx=2      ; sink under 1.5 V, Nx=2 to spare the pair input
+xqk2  fan  vcasf c2  gnd  npn13G2 Nx=2
+xqk3  fbp  vcasf c3  gnd  npn13G2 Nx=2
+xqk4  fbn  vcasf c4  gnd  npn13G2 Nx=2
 
 .ends

@@ -175,7 +175,103 @@ def subcircuit(text, name):
     return ports, instances
 
 
+def elements(text, name):
+    """Element lines of one .subckt other than instances: (name, nodes, value) of R, C and the rest."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$([\s\S]*?)^\.ends", text)
+    if not match:
+        raise MeasurementFailed(f"the netlist holds no subcircuit {name}")
+    found = []
+    for line in match.group(2).split("\n"):
+        line = re.split(r"\s;|\s\$\s", line)[0].strip()
+        if not line or line[0] in "xX*.":
+            continue
+        words = line.lower().split()
+        found.append((words[0], tuple(words[1:3]), " ".join(words[3:])))
+    return found
+
+
+# ------------------------------------------------------------------ core noise groups
+# nets of each side of the core: pair inputs, follower outputs, collectors, cascode collectors
+CORE_SIDES = {"p": ("inpa", "inpb", "fap", "fbp", "colp", "ccp"),
+              "n": ("inna", "innb", "fan", "fbn", "coln", "ccn")}
+FLOATING_OHM = 1e12
+
+
+def _ohms(value):
+    scale = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+    match = re.match(r"^([-+0-9.eE]+)(meg|[tgkmunpf])?", value.split()[0] if value else "")
+    if not match:
+        return None
+    try:
+        return float(match.group(1)) * scale.get(match.group(2), 1.0)
+    except ValueError:
+        return None
+
+
+def core_groups(instances, others=()):
+    """Every noise device of the core in one group by its terminal nets, each side apart.
+
+    Groups: pair_a, pair_b, cascode, follower_fast, follower_slow, load, base_fast, base_slow,
+    each {"p": [...], "n": [...]}. A device that fits no group, or fits two, stops the bench, as
+    do unequal sides. Capacitors are silent; a resistor is passed over only when it ties a net
+    that no device touches (floating metal) through FLOATING_OHM or more.
+    """
+    npn = [one for one in instances if one.model == "npn13g2"]
+    rppd = [one for one in instances if one.model == "rppd"]
+    groups = {}
+    for side, (in_a, in_b, out_a, out_b, collector, cascode) in CORE_SIDES.items():
+        def pick(role, devices, test):
+            groups.setdefault(role, {})[side] = [one for one in devices if test(one.nodes)]
+
+        pick("pair_a", npn, lambda n: n[1] == in_a and n[2] == "itaila")
+        pick("pair_b", npn, lambda n: n[1] == in_b and n[2] == "itailb")
+        pick("cascode", npn, lambda n: n[0] == cascode and n[1] == "vcas")
+        pick("follower_fast", npn, lambda n: n[0] == "vcc" and n[2] == out_a)
+        pick("follower_slow", npn, lambda n: n[0] == "vcc" and n[2] == out_b)
+        for role, path in (("base_fast", "follower_fast"), ("base_slow", "follower_slow")):
+            bases = {one.nodes[1] for one in groups[path][side]}
+            if len(bases) != 1:
+                raise MeasurementFailed(f"the {path} devices on side {side} have {len(bases)} base nets, not one")
+            base = bases.pop()
+            pick(role, rppd, lambda n, base=base: set(n[:2]) == {collector, base})
+        pick("load", rppd, lambda n: set(n[:2]) == {"vcc", collector})
+
+    placed = {}
+    for role, sides in groups.items():
+        for side, devices in sides.items():
+            for one in devices:
+                if one.name in placed:
+                    raise MeasurementFailed(f"core device {one.name} fits both {placed[one.name]} and {role}")
+                placed[one.name] = f"{role} {side}"
+    left = [one for one in instances if one.name not in placed]
+    if left:
+        listed = ", ".join(f"{one.name} ({one.model} on {' '.join(one.nodes)})" for one in left[:4])
+        raise MeasurementFailed(f"{len(left)} core noise devices fit no group: {listed}")
+    for role, sides in groups.items():
+        shapes = {side: sorted(one.params for one in devices) for side, devices in sides.items()}
+        if not shapes["p"]:
+            raise MeasurementFailed(f"no {role} device found in the core")
+        if shapes["p"] != shapes["n"]:
+            raise MeasurementFailed(f"the {role} devices differ between the sides: "
+                                    f"{len(shapes['p'])} and {len(shapes['n'])}")
+
+    touched = {node for one in instances for node in one.nodes}
+    for name, nodes, value in others:
+        if name[0] == "c":
+            continue
+        ohms = _ohms(value) if name[0] == "r" else None
+        if ohms is None or ohms < FLOATING_OHM or all(node in touched for node in nodes if node not in ("0", "gnd")):
+            raise MeasurementFailed(f"core element {name} on {' '.join(nodes)} ({value}) fits no noise group")
+    return groups
+
+
 # ------------------------------------------------------------------ injection timing
+# crossings dropped around each injection, in periods before and after its start
+GUARD_BEFORE = 0.05
+GUARD_AFTER  = 0.2
+
+
 def crossings(time, value):
     """Zero crossings by a cubic through the four samples around each, and whether each rises."""
     time = np.asarray(time, dtype=float)
@@ -196,23 +292,63 @@ def crossings(time, value):
     return found, value[index + 1] > value[index]
 
 
+def pair_crossings(ref_times, ref_rising, inj_times, inj_rising, period):
+    """Indices of each reference crossing and of the injected crossing in the same direction
+    nearest to it, within half a period; reference crossings outside the injected run are left out."""
+    inside = (ref_times > inj_times[0] - 0.25 * period) & (ref_times < inj_times[-1] + 0.25 * period)
+    ref_found, inj_found = [], []
+    for direction in (True, False):
+        ref_index = np.where(inside & (ref_rising == direction))[0]
+        inj_index = np.where(inj_rising == direction)[0]
+        if ref_index.size == 0 or inj_index.size == 0:
+            continue
+        candidates = inj_times[inj_index]
+        after = np.clip(np.searchsorted(candidates, ref_times[ref_index]), 0, candidates.size - 1)
+        before = np.clip(after - 1, 0, candidates.size - 1)
+        nearer = np.abs(candidates[before] - ref_times[ref_index]) <= np.abs(candidates[after] - ref_times[ref_index])
+        choice = np.where(nearer, before, after)
+        close = np.abs(candidates[choice] - ref_times[ref_index]) < 0.5 * period
+        ref_found.append(ref_index[close])
+        inj_found.append(inj_index[choice[close]])
+    if not ref_found:
+        return np.array([], dtype=int), np.array([], dtype=int), int(inside.sum())
+    ref_found, inj_found = np.concatenate(ref_found), np.concatenate(inj_found)
+    order = np.argsort(ref_found)
+    return ref_found[order], inj_found[order], int(inside.sum())
+
+
 def injection_steps(reference, injected, centres, starts, stop, period, window_cycles):
     """Phase of each injection and the settled phase step that it caused, both in rad.
 
-    Crossings of the injected run are paired with the reference by count. The excess phase is
-    averaged over the last cycles before each injection and before the end, so every step is
-    the difference of two settled levels. Phase zero is a rising crossing of the injected run.
+    Each crossing of the reference is paired with the injected run's crossing in the same
+    direction nearest to it. The excess phase is averaged over the last cycles before each
+    injection and before the end, so every step is the difference of two settled levels.
+    Phase zero is a rising crossing of the injected run.
     """
     ref_times, ref_rising = crossings(*reference)
     inj_times, inj_rising = crossings(*injected)
-    count = min(ref_times.size, inj_times.size)
-    if count < 10 or np.any(ref_rising[:count] != inj_rising[:count]):
+
+    # A kick that lands on a slow zero crossing can turn the waveform back across zero and
+    # add two crossings, so crossings close after each injection are dropped from both runs.
+    # The levels are read well before each injection anyway.
+    def clear(times, rising):
+        begin = np.asarray(starts, dtype=float)[:, None]
+        near = (times[None, :] > begin - GUARD_BEFORE * period) & (times[None, :] < begin + GUARD_AFTER * period)
+        keep = ~near.any(axis=0)
+        return times[keep], rising[keep]
+
+    ref_times, ref_rising = clear(ref_times, ref_rising)
+    inj_times, inj_rising = clear(inj_times, inj_rising)
+    if ref_times.size < 10 or inj_times.size < 10:
+        raise MeasurementFailed("too few crossings to pair the injected run with the reference")
+    ref_index, inj_index, wanted = pair_crossings(ref_times, ref_rising, inj_times, inj_rising, period)
+    if ref_index.size < 10 or ref_index.size < 0.98 * wanted or np.unique(inj_index).size != inj_index.size:
         raise MeasurementFailed("crossings of the injected run do not pair with the reference")
-    delay = inj_times[:count] - ref_times[:count]
+    delay = inj_times[inj_index] - ref_times[ref_index]
     if np.max(np.abs(delay)) > 0.25 * period:
         raise MeasurementFailed("the injections moved the phase by more than a quarter cycle")
     excess = -2 * np.pi * delay / period
-    times = ref_times[:count]
+    times = ref_times[ref_index]
 
     levels = []
     for end in np.append(starts, stop):
@@ -221,7 +357,7 @@ def injection_steps(reference, injected, centres, starts, stop, period, window_c
             raise MeasurementFailed("too few crossings between injections")
         levels.append(np.mean(excess[window]))
 
-    rising = inj_times[:count][inj_rising[:count]]
+    rising = inj_times[inj_rising]
     phases = []
     for centre in centres:
         before = rising[rising < centre]

@@ -60,6 +60,7 @@ TAIL_B_U    = 1.8     # itailb trunks either side of it
 TAIL_B_HALF = 0.5
 RAIL_HEIGHT = 1.6
 ANTIPHASE   = 5.0
+TRUNK       = 3       # index in METALS of the pcp and input trunks
 
 # Rows from the bottom. Pair rows interleave A and B so that both pairs share
 # one centroid; the follower row is flipped so that its bases face the R_B.
@@ -317,14 +318,15 @@ def draw_core(library, npn, netlist):
                 # taps on the trunks
                 if row["kind"] == "pair":
                     path = "a" if key.startswith("qa") else "b"
-                    top.stack(at(u_pc), ry(row, COLLECTOR_VIA), 0, 2, collector)
-                    top.stack(at(u_in[path]), ry(row, BASE_VIA), 0, 2, base)
+                    top.stack(at(u_pc), ry(row, COLLECTOR_VIA), 0, TRUNK, collector)
+                    top.stack(at(u_in[path]), ry(row, BASE_VIA), 0, TRUNK, base)
                     nets["pc"], nets["in" + path] = collector, base
+                    row.setdefault("bases", set()).add(base)
                     tails.setdefault(emitter, []).append(row["y"])
                 elif row["kind"] == "cascode":
                     if emitter != nets["pc"]:
                         sys.exit(f"draw_cells: x{key}{side} emitter is not {nets['pc']}")
-                    top.cut("Via2", at(u_pc), row["y"])
+                    top.stack(at(u_pc), row["y"], 1, TRUNK, emitter)
                     top.stack(at(u_pc), ry(row, COLLECTOR_VIA), 0, 3, collector)
                     nets["cc"], nets["vcas"] = collector, base
                 else:
@@ -343,12 +345,13 @@ def draw_core(library, npn, netlist):
 
         # ------------------------------------------------------------ trunks
         pc_low = ry(pair_rows[0], COLLECTOR_VIA) - 0.3
-        box("Metal3", u_pc - 0.3, pc_low, u_pc + 0.3, cascode["y"] + 0.3, nets["pc"])
-        top.label(nets["pc"], "Metal3", at(u_pc), pc_low + 0.15)
+        trunk = METALS[TRUNK]
+        box(trunk, u_pc - 0.3, pc_low, u_pc + 0.3, cascode["y"] + 0.3, nets["pc"])
+        top.label(nets["pc"], trunk, at(u_pc), pc_low + 0.15)
         for path, u in u_in.items():
-            box("Metal3", u - 0.3, ry(pair_rows[0], BASE_VIA) - 0.3, u + 0.3, follower["y"] + 0.3,
-                nets["in" + path])
-            top.label(nets["in" + path], "Metal3", at(u), follower["y"])
+            lowest = min(row["y"] for row in pair_rows if nets["in" + path] in row["bases"])
+            box(trunk, u - 0.3, lowest + BASE_VIA - 0.3, u + 0.3, follower["y"] + 0.3, nets["in" + path])
+            top.label(nets["in" + path], trunk, at(u), follower["y"])
 
         # ------------------------------------------------------------ loads and R_B
         (load_top, col), load_w, load_l = netlist.rppd(f"xrl{side}")

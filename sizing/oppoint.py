@@ -45,13 +45,24 @@ cpn    outn 0 20f
 
 
 # ------------------------------------------------------------------ decks
+def qname(path, quantity):
+    """ngspice's name for a quantity of the kit's inner transistor of one npn13G2."""
+    return f"@q.{path.lower()}.qnpn13g2[{quantity}]"
+
+
+def voltage(net):
+    """An echo argument for a node voltage; ground is a plain 0."""
+    vector = probes.vnet(net)
+    return "0" if vector == "0" else f"$&{vector}"
+
+
 def circuit_deck(corner, vctrl, devices):
     lines = [f"* operating point at {corner}, vctrl {vctrl}", kit.header(corner), f".param vctrl={vctrl}"]
     lines += [(ROOT / "cells" / f"{name}.sp").read_text() for name in CELLS]
     lines += [BENCH, ".options reltol=1e-4", ".control", "op"]
     for path, collector, base, emitter, _ in devices:
-        c, b, e = (probes.vnet(n) for n in (collector, base, emitter))
-        lines.append(f"echo oppoint {path} $&{c} $&{b} $&{e} $&{probes.qname(path, 'ic')}")
+        c, b, e = (voltage(n) for n in (collector, base, emitter))
+        lines.append(f"echo oppoint {path} {c} {b} {e} $&{qname(path, 'ic')}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

@@ -52,6 +52,21 @@ def test_steps_of_known_size_and_sign_are_read_back():
     assert phases[0] == pytest.approx(2 * np.pi * 0.3, abs=0.02)
 
 
+def test_a_kick_that_turns_a_crossing_back_is_read_past():
+    time = ngspice_time(6e-9, 0.1e-12)
+    # a rising zero crossing of the injected run, struck by a pulse that pushes it back below zero
+    crossing = round(3e-9 * F17) * PERIOD
+    starts = np.array([crossing - 0.1e-12])
+    centres = starts + 0.4e-12
+    clean = stepped(time, [(centres[0], 0.05)])
+    value = clean - 0.2 * np.exp(-np.square((time - crossing - 1e-12) / 0.3e-12))
+    assert pnoise.crossings(time, value)[0].size == pnoise.crossings(time, clean)[0].size + 2
+    phases, steps = pnoise.injection_steps((time, stepped(time, [])), (time, value), centres, starts,
+                                           6e-9, PERIOD, 3)
+    assert steps == pytest.approx([0.05], abs=2e-3)
+    assert phases[0] == pytest.approx(0.0, abs=0.05) or phases[0] == pytest.approx(2 * np.pi, abs=0.05)
+
+
 def test_a_step_over_a_quarter_cycle_is_refused():
     time = ngspice_time(4e-9, 0.25e-12)
     centre = np.array([2e-9])

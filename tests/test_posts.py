@@ -238,6 +238,28 @@ def test_mismatch_fails_on_a_sample_without_a_frequency(tmp_path):
     assert result.returncode != 0 and "freq_ghz" in result.stderr
 
 
+@pytest.mark.parametrize("freqs", [[12.0, 12.4, 13.1, 11.8], [11.8, 13.1, 12.4, 12.0]])
+def test_mismatch_extremes_in_either_order(tmp_path, freqs):
+    mismatch_case(tmp_path, freqs)
+    result = run_mismatch(tmp_path, 4)
+    assert result.returncode == 0, result.stderr
+    row = (tmp_path / "spread.csv").read_text().splitlines()[1].split(",")
+    assert (float(row[5]), float(row[6])) == (11.8, 13.1)
+    assert float(row[4]) == pytest.approx(100 * np.std(freqs, ddof=1) / np.mean(freqs), abs=1e-3)
+
+
+def test_mismatch_fails_on_a_garbled_frequency(tmp_path):
+    mismatch_case(tmp_path, [12.0, 12.5, 13.0, 12.5])
+    (tmp_path / "spec" / "osc" / "tt_vctrl_0.0_sample_2" / "post.log").write_text("freq_ghz = 12.5.1\n")
+    result = run_mismatch(tmp_path, 4)
+    assert result.returncode != 0 and "not a number" in result.stderr
+
+
+def test_mismatch_fails_on_an_empty_folder(tmp_path):
+    result = run_mismatch(tmp_path, 4)
+    assert result.returncode != 0 and "no mismatch samples" in result.stderr
+
+
 # ------------------------------------------------------------------ fine sweep
 def finesweep_case(folder, jump_v=None, jump_hz=0.0):
     """Control ramp 0 to 1.5 V from 3 to 153 ns, 12 GHz plus 8 GHz/V, one jump."""
