@@ -48,12 +48,17 @@ probes:
 probes-check:
 	$(PYTHON) benches/probes.py --check $(DECKS)
 
-# sizing tables (longer than CI)
-tables:
+# sizing tables (longer than CI): fT of one emitter, then the drawn core extracted
+tables: layout
 	@for corner in $(CORNERS); do \
 		$(PYTHON) sizing/ft_table.py --corner $$corner --nx 1 > /dev/null || exit 1; \
 	done
-	$(PYTHON) sizing/core_table.py --jobs 4 --doc doc/core_tables.rst
+	signoff extract signoff/hyatune_core.toml
+	@mkdir -p build/sizing/extracted
+	cp build/extracted/hyatune_core.spice build/sizing/extracted/hyatune_core.sp
+	cp cells/hyatune_driver.sp build/sizing/extracted/hyatune_driver.sp
+	$(PYTHON) sizing/core_table.py --cells build/sizing/extracted --view extracted --jobs 4 \
+		--doc doc/core_tables.rst
 
 # VCE and VBC of every npn13G2 at every corner
 oppoint:

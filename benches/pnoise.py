@@ -18,7 +18,7 @@ from hyatune.pnoise import BOLTZMANN, CHARGE  # noqa: E402
 
 TARGET_HZ       = 17e9
 OFFSET_HZ       = 1e6
-MAX_STEP        = "0.5p"
+MAX_STEP        = "1p"
 
 # ------------------------------------------------------------------ trim
 VCTRL_LOW         = 0.0
@@ -26,16 +26,19 @@ VCTRL_HIGH        = 1.5
 TRIM_START        = (0.6, 0.9)
 TRIM_STEPS        = 6
 TRIM_TOLERANCE_HZ = 5e6
-TRIM_STOP         = 3e-9
-TRIM_WINDOW       = 1.5e-9
+TRIM_STOP         = 2.4e-9
+TRIM_WINDOW       = 1.2e-9
 IMBALANCE_V       = 1e-3
 IMBALANCE_PROBE   = 100e-6
 
 # ------------------------------------------------------------------ injection
-SETTLE                 = 2e-9
+SETTLE                 = 1.2e-9
 PHASES                 = 12
-CHECK_ROUNDS           = 2
-CYCLES_APART           = 6
+SPACINGS               = (6, 8, 10)
+SETTLE_ERROR           = 0.03
+CHECK_CYCLES           = 12
+CHECK_KICKS            = 2
+BOTH_SIGNS             = ("fbp", "bfb")
 WINDOW_CYCLES          = 3
 PULSE_EDGE             = 0.2e-12
 PULSE_WIDTH            = 0.4e-12
@@ -50,11 +53,10 @@ HARMONICS              = 4
 # nets of the bench on the ports of hyatune, in order
 BENCH_NETS = ("vcc", "0", "vctrl", "ibias", "outp", "outn")
 
-# Charge per injection, for phase steps of some milliradians up to about 20 mrad. The
-# amplitude relaxes over a few cycles after each kick and drags the phase by a few percent
-# of the last step. The slow path's nodes turn nonlinear first: 0.5 fC at the slow follower
-# base and 6 fC at its emitter left the phase ringing at some phases of the cycle, so they
-# take less, and come last in the check run after the smaller steps.
+# Charge per injection, for phase steps of some milliradians up to about 20 mrad. The slow
+# path's nodes turn nonlinear first. At ss_cold the slow follower base's steps grew by a
+# quarter of their rms from 0.1 to 0.2 fC, mostly one way at every phase, a square term, so
+# it takes 0.05 fC and is kicked both ways, as is its emitter.
 INJECTIONS = {
     "colp":  1e-15,
     "bfa":   0.15e-15,
@@ -62,7 +64,7 @@ INJECTIONS = {
     "taila": 2e-15,
     "tailb": 2.5e-15,
     "fbp":   1.5e-15,
-    "bfb":   0.1e-15,
+    "bfb":   0.05e-15,
 }
 
 
@@ -369,21 +371,48 @@ ibdrv  {topology.driver_nets['bdrv']} 0 dc {point['bdrv_load']:.6g}
 def injection_runs(corner, topology, vctrl, imbalance, period):
     """Reference and injected transients; the ISF of each node in rad/C, and its change at twice the charge.
 
-    Each node takes one run of PHASES injections. One more run injects twice the charge at every
-    node in turn, CHECK_ROUNDS times, and is compared with the single runs at the same phases.
+    The check run comes first. It kicks every node at twice its charge, CHECK_KICKS times each
+    way at about CHECK_CYCLES apart, which is long enough for every mode to die out. How far each
+    kick's phase still moves after a given number of cycles sets that node's spacing in its
+    own run of PHASES injections, and the settled check steps are then compared with that
+    run's ISF at the same phases.
     """
-    spacing = CYCLES_APART * period + period / PHASES
     charge_time = PULSE_WIDTH + PULSE_EDGE
-    if set(topology.injected) != set(INJECTIONS):
+    if set(topology.injected) != set(INJECTIONS) or not set(BOTH_SIGNS) <= set(INJECTIONS):
         raise pnoise.MeasurementFailed("the injected nodes and their charges do not match")
     nodes = [(key, topology.injected[key]) for key in INJECTIONS]
 
-    def source(index, node, amplitude, delay, repeat):
-        return (f"iinj{index} 0 {node} pulse(0 {amplitude:.6g} {delay:.9g} {PULSE_EDGE:g} {PULSE_EDGE:g} "
-                f"{PULSE_WIDTH:g} {repeat:.9g})\n")
+    # Every kick of every run lies on one lattice of phases, PHASES to the cycle, counted from
+    # SETTLE, so the kicks of all runs fall on the same phases of the reference.
+    def spacing(cycles):
+        return cycles * period + period / PHASES
 
-    # The reference carries the same pulse into a dummy load, so that both runs break their steps alike.
-    # It also writes the terminal voltages of the p-side devices for the weighting of their shot noise.
+    # ngspice breaks its steps at each edge, and two edges a rounding error apart stop it, so
+    # every pulse is written by this one line and every run carries the others' as dummies.
+    def pulse(name, node, amplitude, delay, repeat, count):
+        return (f"i{name} 0 {node} pulse(0 {amplitude:.6g} {delay:.12g} {PULSE_EDGE:g} {PULSE_EDGE:g} "
+                f"{PULSE_WIDTH:g} {repeat:.12g} {count})\n")
+
+    # Check slots: node, sign and start. Every check is a pair of opposite kicks at one phase,
+    # so the phase accumulated over the run stays small and the kicks stay on the lattice;
+    # a node's second pair comes half a cycle after its first.
+    slots = []
+    for turn in range(CHECK_KICKS):
+        for index, (key, net) in enumerate(nodes):
+            lattice = (index + turn * PHASES // CHECK_KICKS) % PHASES
+            for sign in (1, -1):
+                start = SETTLE + len(slots) * CHECK_CYCLES * period + lattice * period / PHASES
+                slots.append((key, net, sign, start))
+    check_starts = np.array([slot[3] for slot in slots])
+    check_stop = check_starts[-1] + CHECK_CYCLES * period
+    longest = max(check_stop, SETTLE + PHASES * spacing(max(SPACINGS)))
+
+    dummies = "rdummy dummy 0 1k\n"
+    dummies += "".join(pulse(f"dummy{cycles}", "dummy", 1e-3, SETTLE, spacing(cycles), PHASES) for cycles in SPACINGS)
+    dummies += "".join(pulse(f"dummychk{index}", "dummy", 1e-3, slot[3], 2 * longest, 1)
+                       for index, slot in enumerate(slots))
+
+    # the reference also writes the terminal voltages of the p-side devices, for the weighting of their shot noise
     terminals = sorted({topology.node(net) for devices in topology.weighted.values() for net in devices[0].nodes[:3]})
 
     def deck(name, sources, end, currents=False):
@@ -391,67 +420,84 @@ def injection_runs(corner, topology, vctrl, imbalance, period):
         if currents:
             saves = ".save " + " ".join(f"v({net})" for net in terminals) + "\n"
             lines.append("wrdata terminals.txt " + " ".join(f"v({net})" for net in terminals))
-        return (pnoise.circuit(corner, name, vctrl, imbalance) + "rdummy dummy 0 1k\n" + sources + saves +
+        return (pnoise.circuit(corner, name, vctrl, imbalance) + dummies + sources + saves +
                 f".save v(xdut.colp) v(xdut.coln)\n.tran 0.5p {end:.9g} 0 {MAX_STEP}\n" +
                 pnoise.control("run", "set wr_singlescale", "set wr_vecnames",
                                "let vd = v(xdut.colp) - v(xdut.coln)", "wrdata wave.txt vd", *lines))
 
-    def wave(name, sources, end, currents=False):
+    def wave(name, sources, stop, currents=False):
         folder = corner.folder / name
+        end = stop + 0.5 * period
         pnoise.run(deck(name, sources, end, currents), folder, ["wave.txt"] + (["terminals.txt"] if currents else []))
         time, vd = pnoise.table(folder / "wave.txt", 2)
-        freq = measure.frequency(time, vd, start=SETTLE - 1e-9, stop=end)
+        freq = measure.frequency(time, vd, start=SETTLE, stop=end)
         if abs(freq * period - 1) > 0.01:
             raise pnoise.MeasurementFailed(f"{name} ran at {freq / 1e9:.3f} GHz, not near the trimmed frequency")
         return time, vd
 
-    starts = SETTLE + np.arange(PHASES) * spacing
-    centres = starts + PULSE_EDGE + 0.5 * PULSE_WIDTH
-    stop = SETTLE + PHASES * spacing - 0.5 * period
-    # The check run moves from node to node, so it waits twice as long between injections
-    # for one node's kick to die out before the next; its times stay on the reference's pulses.
-    check_spacing = 2 * spacing
-    check_count = CHECK_ROUNDS * len(nodes)
-    check_stop = SETTLE + check_count * check_spacing - 0.5 * period
-    reference = wave("isf_reference", source(0, "dummy", 1e-3, SETTLE, spacing), max(stop, check_stop), True)
+    reference = wave("isf_reference", "", longest, True)
     time, vd = reference
     first = measure.amplitude(time, vd, start=SETTLE - WINDOW_CYCLES * period, stop=SETTLE)
-    last = measure.amplitude(time, vd, start=stop - WINDOW_CYCLES * period, stop=stop)
+    last = measure.amplitude(time, vd, start=longest - WINDOW_CYCLES * period, stop=longest)
     if abs(first / last - 1) > SETTLED:
         raise pnoise.MeasurementFailed(f"amplitude still moved {abs(first / last - 1) * 100:.1f}% after {SETTLE * 1e9:g} ns")
-    f_reference = measure.frequency(time, vd, start=SETTLE, stop=stop)
+    f_reference = measure.frequency(time, vd, start=SETTLE, stop=longest)
 
-    isf = {}
-    for key, net in nodes:
-        charge = INJECTIONS[key]
-        injected = wave(f"isf_{key}", source(0, net, charge / charge_time, SETTLE, spacing), stop)
-        phases, steps = pnoise.injection_steps(reference, injected, centres, starts, stop, period, WINDOW_CYCLES)
-        isf[key] = (phases, measure.isf_from_injection(phases, steps, charge, 1.0))
-        say(f"injection at {net}, {charge * 1e15:.3g} fC: rms {isf[key][1].rms * 1e-12:.3f} rad/pC, "
-            f"mean {isf[key][1].dc * 1e-12:.3f} rad/pC")
-
-    # every node at twice its charge, one after another, CHECK_ROUNDS times
-    sources = "".join(source(index, net, 2 * INJECTIONS[key] / charge_time, SETTLE + index * check_spacing,
-                             len(nodes) * check_spacing) for index, (key, net) in enumerate(nodes))
+    # check run, every node at twice its charge
+    sources = "".join(pulse(f"chk{index}", net, 2 * sign * INJECTIONS[key] / charge_time, start, 2 * longest, 1)
+                      for index, (key, net, sign, start) in enumerate(slots))
     doubled = wave("isf_double", sources, check_stop)
-    check_starts = SETTLE + np.arange(check_count) * check_spacing
     check_phases, check = pnoise.injection_steps(reference, doubled, check_starts + PULSE_EDGE + 0.5 * PULSE_WIDTH,
                                                  check_starts, check_stop, period, WINDOW_CYCLES)
-    linearity = {}
-    for index, (key, _) in enumerate(nodes):
-        mine = slice(index, check_count, len(nodes))
-        phases, found = isf[key]
-        expected = pnoise.on_grid(phases, found.gamma * INJECTIONS[key], check_phases[mine])
-        # the change is taken against the ISF's own rms, so that a point near a zero of the
-        # ISF does not read as a large relative change
-        change = math.sqrt(np.mean(np.square(check[mine] / 2 - expected)))
-        linearity[key] = change / (found.rms * INJECTIONS[key])
-        say(f"{key}: {linearity[key] * 100:.2f}% of the rms step at twice the charge")
+    lag = pnoise.lagging(reference, doubled, check_starts, check_stop, period, WINDOW_CYCLES,
+                         {cycles: spacing(cycles) for cycles in SPACINGS})
+
+    isf, linearity, settled = {}, {}, {}
+    for key, net in nodes:
+        mine = np.array([index for index, slot in enumerate(slots) if slot[0] == key])
+        # shortest spacing whose step misses the settled one by less than SETTLE_ERROR of the steps' rms
+        scale = math.sqrt(np.mean(np.square(check[mine])))
+        error = {cycles: math.sqrt(np.mean(np.square(lag[cycles][mine]))) / scale for cycles in SPACINGS}
+        cycles = next((cycles for cycles in SPACINGS if error[cycles] < SETTLE_ERROR), max(SPACINGS))
+        starts = SETTLE + np.arange(PHASES) * spacing(cycles)
+        stop = SETTLE + PHASES * spacing(cycles)
+        charge = INJECTIONS[key]
+
+        # A node that turns nonlinear at small charge is kicked both ways, and half the
+        # difference of the two steps keeps the odd part, which is free of the square term.
+        runs = []
+        for sign in ((1, -1) if key in BOTH_SIGNS else (1,)):
+            name = f"isf_{key}" if sign > 0 else f"isf_{key}_negative"
+            line = pulse("inj", net, sign * charge / charge_time, SETTLE, spacing(cycles), PHASES)
+            injected = wave(name, line, stop)
+            phases, steps = pnoise.injection_steps(reference, injected, starts + PULSE_EDGE + 0.5 * PULSE_WIDTH,
+                                                   starts, stop, period, WINDOW_CYCLES)
+            drift = pnoise.settling(reference, injected, starts, stop, period, WINDOW_CYCLES)
+            runs.append((phases, sign * steps, drift))
+        phases = pnoise.mean_phase([run[0] for run in runs])
+        steps = np.mean([run[1] for run in runs], axis=0)
+        found = measure.isf_from_injection(phases, steps, charge, 1.0)
+        isf[key] = (phases, found)
+        drift = np.concatenate([run[2] for run in runs])
+        settled[key] = math.sqrt(np.mean(np.square(drift))) / (found.rms * charge)
+
+        # The change is taken against the ISF's own rms, so that a point near a zero of the
+        # ISF does not read as a large relative change.
+        pairs = mine.reshape(-1, 2)
+        measured = np.array([np.mean([check[index] * slots[index][2] for index in pair]) for pair in pairs])
+        at = pnoise.mean_phase([check_phases[pairs[:, column]] for column in range(pairs.shape[1])])
+        expected = pnoise.on_grid(phases, found.gamma * charge, at)
+        change = math.sqrt(np.mean(np.square(measured / 2 - expected)))
+        linearity[key] = change / (found.rms * charge)
+        say(f"injection at {net}, {charge * 1e15:.3g} fC{' both ways' if key in BOTH_SIGNS else ''}, "
+            f"{cycles} cycles apart ({error[cycles] * 100:.1f}% from settled): rms {found.rms * 1e-12:.3f} rad/pC, "
+            f"mean {found.dc * 1e-12:.3f} rad/pC, {settled[key] * 100:.2f}% drift in the window, "
+            f"{linearity[key] * 100:.2f}% change at twice the charge")
 
     data = pnoise.table(corner.folder / "isf_reference" / "terminals.txt", 1 + len(terminals))
-    voltages = {net: pnoise.periodic_mean(reference, data[0], column, SETTLE, stop, GRID)
+    voltages = {net: pnoise.periodic_mean(reference, data[0], column, SETTLE, longest, GRID)
                 for net, column in zip(terminals, data[1:])}
-    return isf, linearity, f_reference, quasi_static(corner, topology, voltages)
+    return isf, linearity, settled, f_reference, quasi_static(corner, topology, voltages)
 
 
 def quasi_static(corner, topology, voltages):
@@ -552,7 +598,7 @@ def main():
     say("imbalance of " + ", ".join(f"{value * 1e6:.2f} uA into {net}" for net, value in imbalance.items()))
     vctrl, freq, kvco = trim(corner, imbalance)
     point = operating_point(corner, topology, vctrl, imbalance)
-    results, linearity, f_reference, waveforms = injection_runs(corner, topology, vctrl, imbalance, 1.0 / freq)
+    results, linearity, settled, f_reference, waveforms = injection_runs(corner, topology, vctrl, imbalance, 1.0 / freq)
     if abs(f_reference - TARGET_HZ) > REFERENCE_TOLERANCE_HZ:
         raise pnoise.MeasurementFailed(f"the reference ran at {f_reference / 1e9:.4f} GHz after the trim")
     worst = max(abs(value) for value in linearity.values())
@@ -618,7 +664,7 @@ def main():
     figures |= {"trim_vctrl_v": vctrl, "trim_freq_ghz": f_reference / 1e9, "kvco_ghz_v": kvco / 1e9}
     figures |= {f"k_{key}_ghz_ma": value / 1e12 for key, value in sensitivity.items()}
     figures |= {f"gamma_rms_{key}": results[key][1].rms * 1e-12 for key in INJECTIONS}
-    figures |= {"isf_linearity_pct": worst * 100}
+    figures |= {"isf_linearity_pct": worst * 100, "isf_settling_pct": max(settled.values()) * 100}
     for name, value in figures.items():
         if not math.isfinite(value):
             raise pnoise.MeasurementFailed(f"{name} is not finite")

@@ -1,13 +1,12 @@
 Design failures
 ===============
 
-Each failure met while building the first cut is listed with its cause and its fix.
-Figures of failures 1, 2 and 4 come from scratch runs of the schematic with bench
-currents or ideal stand-ins for the bias blocks, which are not kept in the project; the
-others come from the project's benches on the schematic, as named.
-Notes written while building the control path, the bias and the measurement code are in
-the documents *Control path and bias notes*, *Phase-noise bench notes* and *Measurement
-notes*.
+Each failure met while building Hyatune is listed with its cause and its fix, the first
+cut's in sections 1 to 9 and the two-path core's from section 10 on. Figures of failures
+1, 2 and 4 come from scratch runs of the schematic with bench currents or ideal stand-ins
+for the bias blocks, which are not kept in the project; the others come from the
+project's benches, as named. Runs named ``build/...`` were scratch runs of the bench
+named, on the cells of the time, and are not kept.
 
 1. Core crossing far above the band
 -----------------------------------
@@ -96,3 +95,107 @@ in about 3 ns (document *Control path and bias notes*, section 5). The start-up 
 met in spite of it (2.50 ns at worst), because the oscillation grows while the frequency
 is still settling. It is open, and a smaller input device or a lower source impedance
 would cut it.
+
+10. Two-path core with the plan's sizes
+---------------------------------------
+
+The plan's sizes (130 Ohm loads, R_BF 0.8 kOhm, R_BS 1.4 kOhm, floor 0.63 mA) reproduced
+the plan's trial at the ends (12.04 to 23.75 GHz at tt) but gave a loop gain of only 1.69
+to 1.89 near a share of 0.3, where neither path dominates. The cause is that both pairs
+then run at part of the tail while each loads the other's collectors. The fix was a 0.75 mA
+floor and 150 Ohm loads, which hold the gain at 2.0 or more across the range (document
+*Sizing of the Hyatune core*, trials 1, 2 and 5).
+
+11. Extracted core 12 to 16% slower than the schematic
+------------------------------------------------------
+
+The first drawing of the two-path core (R_BF 0.68 kOhm, R_BS 1.19 kOhm) gave 18.57 GHz at
+ss_hot with 98% of the tail in pair A and 13.62 GHz at ff_cold with 2%, against 21.12 and
+16.26 GHz on the schematic (core_freq bench). About 4% comes from the kit's Nx = 1 cells,
+whose substrate capacitance per emitter is about 2.7 times that of one Nx = 10 device, and
+about 8% from the wiring, mostly on inpa and pcp. Moving the trunks to Metal4 won 0.4%.
+The fix was to cut R_BF to 0.41 kOhm and R_BS to 0.72 kOhm, since the frequency goes only
+as R_B to the power -0.28, and to halve the sink cascodes (Nx = 2), which load the pair
+inputs (document *Layout of the Hyatune core and mirror*, section 4). The schematic of the
+core now runs flatter than the drawn core above a share of 0.5, because its Nx = 10
+devices carry less capacitance on the tail nodes; the rows are judged on the extracted
+core.
+
+12. Mirror refused by LVS with estimated wire loads
+---------------------------------------------------
+
+The mirror's schematic kept its estimated wire loads once it was drawn, and LVS refused
+them as ideal elements. A drawn cell takes its wiring from the extraction, so the loads
+were removed from the mirror and the core.
+
+13. Benches probing devices of the extracted cells
+--------------------------------------------------
+
+With the core and mirror extracted, the osc, startup and sweep benches stopped with "no
+such device" on every probe of a core device by name, because the extraction flattens each
+Nx = 10 device into unnamed Nx = 1 units. The generated probe sections now read only
+labelled nets: the tail currents from the voltages across the mirror's emitter resistors,
+the pair's gm from the tail current as I/(2 Vt) a side, and each VCE from the nets of a
+device's collector and emitter.
+
+14. Quasi-static shot-noise weighting read the last sweep point
+---------------------------------------------------------------
+
+The pnoise bench weights each device's shot noise by its current over the cycle, taken
+from a DC sweep of the device at its instantaneous base-emitter voltage. Reading the
+device current as ``@q[ic]`` after the sweep returned only the last point, so the weighted
+shot noise came out about 15 dB high (-58.4 against -73.0 dBc/Hz stationary at tt). The
+currents now come from the sweep's driving sources, each waveform is scaled to its
+operating-point mean, and the bench stops if that ratio lies outside 0.5 to 2.
+
+15. Control path over its current and input budgets
+---------------------------------------------------
+
+The first converter for the two-path core took about 9 mA with the bias, had 1.5 pF on
+VCTRL from its wide p-channel input devices, finished its split within 0.45 V (19 GHz/V at
+17 GHz) and latched at low VCTRL in its span converter, a flipped p-channel follower. The
+converter was redrawn with narrow VCTRL devices (0.39 to 0.80 pF), a split over about
+1.25 V whose first pair runs from the flat line, and a span from two plain followers. It
+takes 3.1 to 4.4 mA and the bias 2.2 mA at tt, still above the plan's 2.5 and 1.0 mA,
+because the follower-sink reference copies the span at only 1.2 to 1 and the bias lines
+need their current for start-up speed (document *Control path of Hyatune*, section 3).
+
+16. Collector-emitter overshoot in start-up
+-------------------------------------------
+
+In steady oscillation no npn13G2 of the core or the mirror passes 1.31 V and the driver
+stays at 1.22 V, but through the supply ramp seven of the ten start-up points pass 1.5 V,
+the worst 1.67 V on the driver pair at ff_hot with VCTRL 0 (startup bench, scratch run
+``build/hd/base``). Two mechanisms add up. During the 100 ps ramp the core collectors
+trail VCC by 0.5 V while the cascodes charge the pair collectors, and the slow followers'
+emitters trail by another volt (1.53 V at ss_cold). After the ramp the PTAT line ``vbp``
+settles from below with a time constant of about 3 ns and VCTRL is kicked up by 0.8 to
+1.3 V through its 1 kOhm source, so both tails surge, the collectors' common mode dips by
+0.35 V and the driver's emitters and the followers follow it down. The same low ``vbp``
+is what starts the loop at ss_cold, so the two corners trade against each other. Four
+attempts are on record, none of them kept.
+
+.. csv-table:: Attempts on the start-up overshoot (startup bench)
+   :header: attempt, change, largest VCE at ff_hot VCTRL 0 (V), t90 at ss_cold VCTRL 1.5 (ns)
+
+   present cells, "1.6 pF from vbp to ground", 1.672, 2.92
+   1, "1.3 pF from vbp to ground", 1.50, 3.45
+   2, "vcasf lifted with VCC by 0.48 pF", 1.673, 2.95
+   3, "both", 1.558, 3.31
+   4, "1.3 pF and 0.05 or 0.12 pF from VCC to ifloor", "1.641, 1.638", "3.32, 3.40"
+
+Raising vcasf or the floor line early turns the sinks on inside the ramp, which moves
+the overshoot to the sink cascodes. The row stays open. The fix that the runs point to
+is a start-up current that charges the tail references quickly and shuts off once they
+settle, so that the loop no longer waits on the slow PTAT line.
+
+17. Control-path noise read across sense resistors
+--------------------------------------------------
+
+The first ctrlnoise bench for the two-path core read each tail and sink current as the
+voltage across its emitter resistor in the mirror. An idle tail's resistor then counted
+its own thermal noise as current (14.5 nV/rtHz for each of the four tail-A resistors at
+tt with VCTRL 0), and an active device's resistor noise was scaled by the wrong divider.
+The bench now holds the mirror outputs of a copy of the control path with sources at the
+whole circuit's operating point and reads the current in those sources. The row is still
+missed (document *Control path of Hyatune*, section 6).

@@ -53,7 +53,7 @@ def frequency_against_control():
         if len(freqs) != 11 or len(levels) != 11:
             sys.exit(f"plots: {log} holds {len(freqs)} frequencies")
         axis.plot(levels, freqs, marker="o", markersize=3, label=corner)
-    finish(fig, axis, "VCTRL (V)", "sweep bench, schematic", "frequency_vs_control.png")
+    finish(fig, axis, "VCTRL (V)", "sweep bench, core and mirror extracted", "frequency_vs_control.png")
 
 
 def loop_gain():
@@ -69,7 +69,7 @@ def loop_gain():
     top.set_ylabel("loop gain (V/V)")
     bottom.set_ylabel("phase turn (deg)")
     bottom.set_xlabel("frequency (GHz)")
-    top.set_title("loop bench at tt, schematic")
+    top.set_title("loop bench at tt, core and mirror extracted")
     for axis in (top, bottom):
         axis.grid(True, which="both", alpha=0.3)
         axis.legend(fontsize=8)
@@ -81,10 +81,13 @@ def core_tables():
     rows = list(csv.DictReader(TABLE.open()))
     fig, axis = plt.subplots(figsize=(6, 4))
     for corner in CORNERS:
-        points = [(float(r["follower_ma"]), float(r["fosc_ghz"])) for r in rows
-                  if r["corner"] == corner and r["tail_ma"] == "4.0" and float(r["fosc_ghz"]) > 0]
+        points = sorted((float(r["share"]), float(r["fosc_ghz"])) for r in rows
+                        if r["corner"] == corner and float(r["fosc_ghz"]) > 0)
+        if not points:
+            print(f"plots: {TABLE} holds no point at {corner}, left out", file=sys.stderr)
+            continue
         axis.plot(*zip(*points), marker="o", markersize=3, label=corner)
-    finish(fig, axis, "follower current (mA), tail 4.0 mA", "core tables, bench currents, schematic",
+    finish(fig, axis, "share of the tail in pair A", "core tables, bench currents, extracted core",
            "core_tables.png")
 
 

@@ -6,12 +6,12 @@ Sizing of the Hyatune core
 
 The core is a regenerative cascode cell with two return paths. Pairs A and B share the
 cascodes and the 150 Ohm loads. The fast path returns each collector through an rppd
-R_BF of 0.68 kOhm and a follower into pair A (2 x Nx = 10 a side), the slow path through
-an R_BS of 1.19 kOhm and a follower into pair B (4 x Nx = 10 a side). Each follower output
+R_BF of 0.41 kOhm and a follower into pair A (2 x Nx = 10 a side), the slow path through
+an R_BS of 0.72 kOhm and a follower into pair B (4 x Nx = 10 a side). Each follower output
 looks like an inductor of about R_B / omega_T that resonates with the input of its pair,
 and the two paths' own frequencies lie about 1.45 to 1 apart. The control moves a constant
 PTAT tail of 4.0 mA (at 27 C) from pair B to pair A, and raises all four follower currents
-from a PTAT floor of 0.75 mA to 3.0 mA (at 27 C).
+from a PTAT floor of 0.63 mA to 2.77 mA (at 27 C, whole circuit, ``make dcsweep``).
 
 The core is sized from the kit's npn13G2 model, first with ``sizing/ft_table.py`` (fT and
 delay of one emitter against current, section 2) and then with ``sizing/core_table.py``,
@@ -25,11 +25,11 @@ that path (section 3). The table below gives the chosen sizes.
    pair B, 4 x Nx = 10 a side, twice pair A's input for the slow resonance
    cascodes, Nx = 4, 1.2 mA per emitter with the whole tail at 85 C
    loads, 150 Ohm, swing and loop gain at the slow end (section 4)
-   R_BF, 0.68 kOhm, fast path; 0.85 of the plan's value for the extracted layout
-   R_BS, 1.19 kOhm, slow path; the same ratio to R_BF as in the plan
+   R_BF, 0.41 kOhm, fast path; 0.51 of the plan's value for the extracted layout (trial 9)
+   R_BS, 0.72 kOhm, slow path; the same ratio to R_BF as in the plan
    followers, Nx = 3, fT still rises over 0.63 to 3.14 mA
-   follower floor, 0.75 mA at 27 C (PTAT), loop gain at the slow end at ff_hot
-   follower span, 2.25 mA at VCTRL 1.5 V, fmax at ss_hot
+   follower floor, 0.63 mA at 27 C (PTAT), loop gain at the slow end at ff_hot
+   follower span, 2.14 mA at VCTRL 1.5 V, fmax at ss_hot
 
 2. Device tables
 ----------------
@@ -57,28 +57,27 @@ collectors and one 10 ns closed-loop transient. In the AC run the main core's co
 are driven at the replica's DC level plus the test signal, and its cascodes feed a replica
 core and driver biased alike, so the returned signal sees the same load as in the closed
 loop. The share s of pair A steps by 0.05, with 0.02 and 0.98 added for the ends of the
-steering. The full tables are in the generated document *Core tables*; the summary below
-comes from ``python3 sizing/core_table.py --jobs 2`` on the committed core and driver
-(115 points, about 9 minutes on two processes).
+steering. ``make tables`` runs it on the drawn core as extracted by ``signoff extract``,
+with the schematic driver, a PTAT tail of 4.0 mA and follower sinks at 0.63 mA plus
+2.14 mA times s (at 27 C). The full tables are in the generated document *Core tables*;
+the summary below comes from one such run on the committed core (scratch folder
+``build/me/ctab``, whose finished points were written into the tables).
 
-.. csv-table:: Core frequency and loop gain at the ends of the steering
-   :header: corner, f at s 0.02 (GHz), gain_180, f at s 0.98 (GHz), gain_180, smallest gain_180, largest step per 0.05 (GHz)
+.. csv-table:: Extracted core: frequency and loop gain at the ends of the steering
+   :header: corner, f at s 0.02 (GHz), gain_180, f at s 0.98 (GHz), gain_180, smallest gain_180, step per 0.05 (GHz), smallest swing (V)
 
-   tt,      12.38, 2.66, 24.72, 2.68, 2.13, 0.73
-   ss_hot,  10.31, 2.62, 20.17, 2.69, 2.10, 0.61
-   ss_cold, 10.64, 2.74, 21.63, 2.74, 2.23, 0.63
-   ff_cold, 15.18, 2.58, 30.69, 2.55, 2.08, 0.90
-   ff_hot,  14.58, 2.53, 28.45, 2.59, 2.00, 0.84
+   tt,      12.52, 2.57, 25.30, 2.58, 2.24, 0.34 to 0.85, 0.250
+   ss_hot,  10.54, 2.60, 21.12, 2.64, 2.25, 0.26 to 0.67, 0.325
+   ss_cold, 10.83, 2.69, 22.08, 2.65, 2.35, 0.29 to 0.77, 0.225
+   ff_cold, 15.11, 2.47, 30.77, 2.43, 2.17, 0.48 to 1.16, 0.178
 
-The frequency rises by 0.20 to 0.90 GHz for every 0.05 of the share (scaled from the
-0.02 and 0.03 steps at the ends), with no dip in
-swing, so the loop moves smoothly between the paths. The schematic reaches 15.18 GHz at
-ff_cold with s = 0.02 and 20.17 GHz at ss_hot with s = 0.98, against the architecture's
-aims of 15.4 GHz or less and 18.7 GHz or more. The margin at the fast end is larger than
-the architecture asks, because the drawn core loses 8 to 10% of its frequency after
-extraction (document *Layout of the Hyatune core*). The loop gain at the crossing
-is 2.53 or more at both ends of every corner and stays at 2.00 or more across the whole
-range.
+The frequency rises at every step of the share, by 0.26 to 1.16 GHz for every 0.05, so the
+loop moves smoothly between the paths, and the loop gain at the crossing stays at 2.17 or
+more across the range. ff_hot is missing from the tables: the AC loop of its first point
+(s 0) found no operating point with any of the three options below, and the run stopped
+there after 82 minutes. The script now keeps such a point as failed and goes on, but the
+ff_hot tables were not rerun. At ff_hot the whole circuit's loop bench gives the loop gain
+at both control ends, and its osc and sweep benches the frequency.
 
 4. Trials
 ---------
@@ -98,11 +97,17 @@ the command is given where the committed script takes the change as an option.
    6, "loads 170 Ohm (copy)", "18.67 GHz at ss_hot (s 0.98)", rejected: fast end
    7, "span 2.25 or 2.75 mA on trial 5 (``--span``)", "19.28 and 19.51 GHz at ss_hot (s 0.98)", span 2.25 mA
    8, "R_BF and R_BS at 0.9 or 0.85 of the plan (copy)", "19.84 and 20.15 GHz at ss_hot (s 0.98), 14.96 and 15.17 GHz at ff_cold (s 0.02)", 0.85 adopted
+   9, "drawn core: R_B at 0.85, 0.75, 0.65, 0.60 and 0.55 of the trial-8 values, sink cascodes Nx = 2 (extracted, core_freq and osc benches)", "whole circuit at ss_hot, VCTRL 1.5: 18.02, 18.60, 18.94 and 19.32 GHz for 0.75 to 0.55; at ff_cold, VCTRL 0: 13.95 to 15.09 GHz; loop gain 2.44 or more", "0.60 adopted (R_BF 0.41 kOhm, R_BS 0.72 kOhm)"
 
 A scaled core (trial 3) would also have needed its floor raised to keep the gain at the
 slow end, which raises fmin at ff_cold. The first layout of the core, drawn on trial 7,
 gave 17.48 GHz at ss_hot after extraction against 18.93 GHz on the schematic, which is
-why trial 8 moves both paths up while fmin at ff_cold keeps its margin.
+why trial 8 moves both paths up while fmin at ff_cold keeps its margin. The drawing of
+trial 8 still lost 12 to 16% to extraction (document *Design failures*, section 11), and
+the frequency follows R_B only as its -0.28 power, so trial 9 cut both resistors to 0.60
+of their trial-8 values on the drawn core, with the trials and their runs in the document
+*Layout of the Hyatune core and mirror*, section 4. Trials 1 to 8 ran on the schematic
+core, trial 9 and the tables of section 3 on the extracted one.
 
 5. Loop and bench conventions
 -----------------------------

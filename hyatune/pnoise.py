@@ -11,6 +11,7 @@ import re
 import subprocess
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -317,13 +318,12 @@ def pair_crossings(ref_times, ref_rising, inj_times, inj_rising, period):
     return ref_found[order], inj_found[order], int(inside.sum())
 
 
-def injection_steps(reference, injected, centres, starts, stop, period, window_cycles):
-    """Phase of each injection and the settled phase step that it caused, both in rad.
+def excess_phase(reference, injected, starts, period):
+    """Crossing times of the reference, the excess phase of the injected run at each (rad), and
+    the injected run's rising crossings.
 
     Each crossing of the reference is paired with the injected run's crossing in the same
-    direction nearest to it. The excess phase is averaged over the last cycles before each
-    injection and before the end, so every step is the difference of two settled levels.
-    Phase zero is a rising crossing of the injected run.
+    direction nearest to it.
     """
     ref_times, ref_rising = crossings(*reference)
     inj_times, inj_rising = crossings(*injected)
@@ -347,17 +347,29 @@ def injection_steps(reference, injected, centres, starts, stop, period, window_c
     delay = inj_times[inj_index] - ref_times[ref_index]
     if np.max(np.abs(delay)) > 0.25 * period:
         raise MeasurementFailed("the injections moved the phase by more than a quarter cycle")
-    excess = -2 * np.pi * delay / period
-    times = ref_times[ref_index]
+    return ref_times[ref_index], -2 * np.pi * delay / period, inj_times[inj_rising]
 
+
+def window_levels(times, excess, ends, period, cycles):
+    """Mean excess phase over the last whole cycles before each end, from both crossing directions."""
     levels = []
-    for end in np.append(starts, stop):
-        window = (times > end - window_cycles * period) & (times < end - 0.25 * period)
-        if window.sum() < 2 * window_cycles - 1:
+    for end in ends:
+        window = (times > end - cycles * period) & (times < end - 0.25 * period)
+        if window.sum() < 2 * cycles - 1:
             raise MeasurementFailed("too few crossings between injections")
         levels.append(np.mean(excess[window]))
+    return np.array(levels)
 
-    rising = inj_times[inj_rising]
+
+def injection_steps(reference, injected, centres, starts, stop, period, window_cycles):
+    """Phase of each injection and the settled phase step that it caused, both in rad.
+
+    The excess phase is averaged over the last cycles before each injection and before the
+    end, so every step is the difference of two settled levels. Phase zero is a rising
+    crossing of the injected run.
+    """
+    times, excess, rising = excess_phase(reference, injected, starts, period)
+    levels = window_levels(times, excess, np.append(starts, stop), period, window_cycles)
     phases = []
     for centre in centres:
         before = rising[rising < centre]
@@ -367,12 +379,55 @@ def injection_steps(reference, injected, centres, starts, stop, period, window_c
     return np.array(phases), np.diff(levels)
 
 
+def settling(reference, injected, starts, stop, period, window_cycles):
+    """How far each step still moves inside its window, in rad: the level of the last cycle
+    alone less the level of the whole window, after each injection.
+
+    A phase that still relaxes when the next injection comes biases the step by about this
+    much, so against the rms step it measures the spacing's error.
+    """
+    times, excess, _ = excess_phase(reference, injected, starts, period)
+    ends = np.append(starts, stop)[1:]
+    return (window_levels(times, excess, ends, period, 1) -
+            window_levels(times, excess, ends, period, window_cycles))
+
+
+def lagging(reference, injected, starts, stop, period, window_cycles, delays):
+    """For each delay, how far the level of the window that ends that long after each injection
+    lies from the settled level before the next injection, in rad.
+
+    delays maps a name to a time after the injections' starts; each must end before the next.
+    """
+    times, excess, _ = excess_phase(reference, injected, starts, period)
+    starts = np.asarray(starts, dtype=float)
+    settled = window_levels(times, excess, np.append(starts, stop)[1:], period, window_cycles)
+    return {name: window_levels(times, excess, starts + delay, period, window_cycles) - settled
+            for name, delay in delays.items()}
+
+
+def mean_phase(phases):
+    """Mean of equal arrays of phases (rad), element by element, taken round the circle, in [0, 2 pi)."""
+    phases = np.asarray(phases, dtype=float)
+    mean = np.mod(np.angle(np.mean(np.exp(1j * phases), axis=0)), 2 * np.pi)
+    return np.where(mean < 2 * np.pi, mean, 0.0)
+
+
 def on_grid(phases, values, grid):
-    """Samples around one cycle, interpolated at other phases, or on an even grid of that many points."""
+    """Samples around one cycle, interpolated at other phases, or on an even grid of that many points.
+
+    A periodic cubic spline is used, because linear interpolation between 12 samples cuts the
+    peaks of an ISF by some percent.
+    """
     if np.isscalar(grid):
         grid = np.linspace(0, 2 * np.pi, int(grid), endpoint=False)
+    phases = np.asarray(phases, dtype=float) % (2 * np.pi)
     order = np.argsort(phases)
-    return np.interp(grid, np.asarray(phases)[order], np.asarray(values)[order], period=2 * np.pi)
+    phases, values = phases[order], np.asarray(values, dtype=float)[order]
+    if phases.size < 4 or np.any(np.diff(phases) <= 0):
+        raise MeasurementFailed("an ISF needs four or more distinct phases")
+    spline = CubicSpline(np.append(phases, phases[0] + 2 * np.pi), np.append(values, values[0]),
+                         bc_type="periodic")
+    return spline((np.asarray(grid, dtype=float) - phases[0]) % (2 * np.pi) + phases[0])
 
 
 def harmonic_rms(values):

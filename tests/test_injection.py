@@ -78,13 +78,29 @@ def test_a_step_over_a_quarter_cycle_is_refused():
 # ------------------------------------------------------------------ grids
 def test_grid_interpolation_wraps_round_the_cycle():
     phases = np.array([0.5, 2.0, 4.0, 6.0])
-    values = np.cos(phases)
-    grid = np.array([0.1, 6.2])
-    result = pnoise.on_grid(phases, values, grid)
-    # both points lie between 6.0 and 0.5 + 2 pi, so both come from the wrapped segment
-    slope = (values[0] - values[-1]) / (0.5 + 2 * math.pi - 6.0)
-    assert result == pytest.approx(values[-1] + slope * (grid % (2 * math.pi) - 6.0
-                                                         + np.array([2 * math.pi, 0.0])))
+    values = np.array([1.0, 0.0, 0.0, 1.0])
+    found = pnoise.on_grid(phases, values, np.array([0.5, 6.0, 0.5 + 2 * math.pi]))
+    assert found == pytest.approx([1.0, 1.0, 1.0])
+    # between 6.0 and 0.5 + 2 pi the spline bulges above both samples, as a periodic curve must
+    assert pnoise.on_grid(phases, values, np.array([0.1]))[0] > 1.0
+
+
+def test_twelve_samples_give_a_second_harmonic_within_half_a_percent():
+    phases = 0.3 + np.linspace(0, 2 * np.pi, 12, endpoint=False)
+    grid = np.linspace(0, 2 * np.pi, 720, endpoint=False)
+    found = pnoise.on_grid(phases, np.cos(2 * phases), grid)
+    assert np.max(np.abs(found - np.cos(2 * grid))) < 5e-3
+
+
+def test_unsorted_and_wrapped_phases_are_accepted():
+    phases = np.array([4.0, 0.5, 2.0 + 2 * np.pi, 6.0])
+    values = np.sin(phases)
+    assert pnoise.on_grid(phases, values, np.array([2.0]))[0] == pytest.approx(np.sin(2.0))
+
+
+def test_two_samples_at_one_phase_fail():
+    with pytest.raises(pnoise.MeasurementFailed):
+        pnoise.on_grid(np.array([0.5, 0.5, 2.0, 4.0]), np.ones(4), 16)
 
 
 def test_harmonic_rms_of_a_cosine_is_one_over_root_two():
@@ -151,3 +167,51 @@ def test_steady_current_leaves_the_isf_alone():
 def test_negative_short_or_garbled_current_fails(current):
     with pytest.raises(pnoise.MeasurementFailed):
         pnoise.weighted_isf(np.ones(64), current)
+
+
+# ------------------------------------------------------------------ settling
+def relaxing(time, kicks, cycles):
+    """A sine whose phase steps at each kick and then moves a further half step, decaying by e per `cycles`."""
+    phase = np.zeros_like(time)
+    for when, step in kicks:
+        age = np.clip((time - when) / PERIOD, 0.0, None)
+        phase += np.where(time >= when, step * (1.5 - 0.5 * np.exp(-age / cycles)), 0.0)
+    return np.sin(2 * np.pi * F17 * time + phase)
+
+
+def test_settling_of_clean_steps_is_nil():
+    time = ngspice_time(4e-9, 0.25e-12)
+    starts = np.array([1e-9, 2e-9])
+    reference = (time, stepped(time, []))
+    injected = (time, stepped(time, [(start + 0.4e-12, 0.05) for start in starts]))
+    drift = pnoise.settling(reference, injected, starts, 3e-9, PERIOD, 3)
+    assert drift == pytest.approx([0.0, 0.0], abs=1e-4)
+
+
+def test_settling_reads_a_slow_tail_inside_the_window():
+    time = ngspice_time(4e-9, 0.25e-12)
+    starts = np.array([1e-9, 2e-9])
+    reference = (time, stepped(time, []))
+    injected = (time, relaxing(time, [(start, 0.04) for start in starts], 3.0))
+    drift = pnoise.settling(reference, injected, starts, 3e-9, PERIOD, 3)
+    # 17 cycles apart: the last cycle sits about 0.01 rad x exp(-15.5/3) above the window
+    assert np.all(drift > 0) and np.all(drift < 2e-4)
+    slow = (time, relaxing(time, [(start, 0.04) for start in starts], 8.0))
+    assert np.all(pnoise.settling(reference, slow, starts, 3e-9, PERIOD, 3) > 5 * drift)
+
+
+def test_lagging_levels_approach_the_settled_one():
+    time = ngspice_time(4e-9, 0.25e-12)
+    starts = np.array([1e-9, 2e-9])
+    reference = (time, stepped(time, []))
+    injected = (time, relaxing(time, [(start, 0.04) for start in starts], 2.0))
+    lag = pnoise.lagging(reference, injected, starts, 3e-9, PERIOD, 2, {4: 4 * PERIOD, 10: 10 * PERIOD})
+    # the window of cycles 2 to 4 still lacks about 0.02 rad x exp(-3/2)
+    assert lag[4] == pytest.approx([-0.02 * math.exp(-1.5)] * 2, rel=0.35)
+    assert np.all(np.abs(lag[10]) < np.abs(lag[4]) / 10)
+
+
+def test_mean_phase_goes_round_the_circle():
+    found = pnoise.mean_phase([np.array([0.1, 3.0]), np.array([2 * np.pi - 0.1, 3.2])])
+    assert found == pytest.approx([0.0, 3.1], abs=1e-12)
+    assert np.all(found < 2 * np.pi)

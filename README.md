@@ -1,54 +1,58 @@
 # Hyatune
 
-Hyatune is a wide-tuning differential voltage-controlled oscillator for the local-oscillator path of a K-band transceiver, in IHP SG13G2 on a 2.5 V supply. Its core is a single-stage regenerative loop: a cascoded npn13G2 pair whose emitter followers return each output to its own side of the pair, with no intentional inductor or capacitor. A series rppd resistor in each follower base makes the follower's output inductive, and the cell's poles and the cascode's right-half-plane zero supply the remaining 180 degrees. The follower currents tune the frequency. Around the core sit a MOS-input voltage-to-current converter, npn13G2 current mirrors, a bias cell and a degenerated differential driver into two 50 Ohm outputs.
+Hyatune is a wide-tuning differential voltage-controlled oscillator for the local-oscillator path of a K-band transceiver, in IHP SG13G2 on a 2.5 V supply. Its core is a single-stage regenerative loop: cascoded npn13G2 input pairs whose emitter followers return each collector to its own side of a pair, with no intentional inductor or capacitor. A series rppd resistor in each follower base makes the follower's output inductive, and the cell's poles and the cascode's right-half-plane zero supply the remaining 180 degrees.
 
-This is the first cut, at transistor level from the schematic. It covers 16.0 to 18.0 GHz at the typical corner, but not yet at every corner.
+Two return paths hang on the same collectors: a fast one (R_BF 0.41 kOhm into pair A, 2 x Nx = 10 a side) and a slow one (R_BS 0.72 kOhm into pair B, 4 x Nx = 10 a side). The control steers a constant PTAT tail from pair B to pair A and raises all four follower currents from a PTAT floor, which together tune the core by about 2 to 1. Around the core sit a voltage-to-current converter, npn13G2 mirrors, a bias cell and a degenerated differential driver into two 50 Ohm outputs. The core and the mirror are drawn, and every row is simulated with both extracted.
 
 ## 1. Block diagram
 
 ```
                  VCC 2.5 V
                     |
- VCTRL --1k--> [ vi ] --ispan--> [ mirror ] --itail, iefp, iefn--> [ core ] --colp, coln--> [ driver ] --> OUTP, OUTN
-                                     ^                               ^  |fop,fon
- IBIAS (PTAT) --> [ bias ] --ifloor--+---- vcas, vcasf --------------+  +--> inp,inn (closed in hyatune)
+ VCTRL --1k--> [ vi ] --itra, itrb, ispan--> [ mirror ] --itaila, itailb, follower sinks--> [ core ] --colp, coln--> [ driver ] --> OUTP, OUTN
+                                                 ^                                             ^  |fap,fan,fbp,fbn
+ IBIAS (PTAT) --> [ bias ] --ifloor, vcasf ------+---------- vcas ------------------------------+  +--> inpa,inna,inpb,innb (closed in hyatune)
 ```
 
-| Cell | File | Contents |
-|------|------|----------|
-| hyatune_vi | cells/hyatune_vi.sp | p-channel gate follower into a 440 Ohm rppd, n-channel path for the top of the range |
-| hyatune_mirror | cells/hyatune_mirror.sp | reference A (span) and reference B (floor), cascoded follower sinks, tail reference and four tail devices |
-| hyatune_core | cells/hyatune_core.sp | pair (3 x Nx = 10 a side), cascodes, 130 Ohm loads, 1.4 kOhm R_B, Nx = 3 followers |
-| hyatune_driver | cells/hyatune_driver.sp | degenerated pair (5 Ohm), 50 Ohm loads, 10 mA tail with a 0.4 V series drop |
-| hyatune_bias | cells/hyatune_bias.sp | IBIAS reference, floor and driver bias through a p-channel mirror, vcas and vcasf |
-| hyatune | cells/hyatune.sp | top level, loop closure fop to inp and fon to inn, supply bypass |
+The cells are listed in the table below.
+
+| Cell | File | Contents | View in the sign-off |
+|------|------|----------|----------------------|
+| hyatune_vi | cells/hyatune_vi.sp | two degenerated p-channel pairs splitting the PTAT total, span followers on VCTRL | schematic |
+| hyatune_mirror | cells/hyatune_mirror.sp | references A and B, tail devices 4 x Nx = 10 each, follower-sink reference, four cascoded sinks | extracted |
+| hyatune_core | cells/hyatune_core.sp | pairs A and B, cascodes, 150 Ohm loads, R_BF and R_BS, four Nx = 3 followers | extracted |
+| hyatune_driver | cells/hyatune_driver.sp | degenerated pair (4.7 Ohm), 50 Ohm loads, tail of 10 mA or more | schematic |
+| hyatune_bias | cells/hyatune_bias.sp | IBIAS reference, PTAT and flat lines, floor, driver bias, vcas and vcasf | schematic |
+| hyatune | cells/hyatune.sp | top level, both loops closed, cascode collectors joined to the loads, supply bypass | schematic |
 
 The ports of `hyatune` are VCC, GND, VCTRL (0 to 1.5 V through 1 kOhm), IBIAS (100 uA at 27 C, PTAT, into the pin), OUTP and OUTN (collectors with 50 Ohm on chip, seeing 50 Ohm off chip and 20 fF of pad).
 
 ## 2. Results
 
-The table gives every row of the specification. Figures come from one `signoff run signoff/hyatune.toml` of the committed design, on the schematic with estimated wire loads; none comes from a drawn or extracted layout, because no block is drawn yet. The worst value is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ends of the control range unless the row names fewer.
+The table gives every row of the specification. Figures come from `signoff run signoff/hyatune.toml` of the committed design (23.5 minutes on 8 cores, run while the design was finished and again by CI). Every bench simulates the whole circuit with the core and the mirror extracted from their layouts, and the converter, bias, driver and parent from their schematics with estimated wire loads; the source column says so as "extracted". The worst value is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ends of the control range unless the row names fewer.
 
-| Row | Limit | tt | Worst, where | Status |
-|-----|-------|----|--------------|--------|
-| fmin_tt | at most 16.0 GHz | 14.86 | tt only | met |
-| fmax_tt | at least 18.0 GHz | 19.20 | tt only | met |
-| fmin | at most 16.0 GHz | 14.86 | 18.40, ff_cold | open |
-| fmax | at least 18.0 GHz | 19.20 | 15.06, ss_hot | open |
-| monotonic | at least 10 MHz | 299.7 | 207.2, ss_cold | met |
-| loop_gain | at least 2.0 | 1.63, 2.61 | 1.54, ff_hot VCTRL 0 | open |
-| startup | at most 3 ns | 0.70, 0.72 | 2.50, ss_cold VCTRL 1.5 | met |
-| vce_max | at most 1.5 V | 1.38 | 1.467, ff_cold | met |
-| pout | at least -10 dBm | -6.80, -6.24 | -8.59, ff_cold VCTRL 0 | met |
-| phase | 175 to 185 deg | 179.96 | 179.95, ff_cold | met |
-| phase_mismatch | 175 to 185 deg | 179.09 to 180.56 | 30 seeds at tt | met |
-| phase_noise | at most -78 dBc/Hz | -73.06 | no figure at four corners | open |
-| phase_noise_stretch | at most -84 dBc/Hz | -73.06 | tt only | stretch, missed |
-| ctrl_noise | at most 10 nV/rtHz | 5.96 to 6.37 | 8.94, ss_hot VCTRL 1.5 | met |
-| power | at most 90 mW | 66.9, 82.5 | tt only | met |
-| model_agreement | at most 3% | none | model not built | open |
+| Row | Limit | tt | Worst, where | Source | Status |
+|-----|-------|----|--------------|--------|--------|
+| fmin_tt | at most 16.0 GHz | 12.12 | tt only | extracted | met |
+| fmax_tt | at least 18.0 GHz | 23.87 | tt only | extracted | met |
+| fmin | at most 16.0 GHz | 12.12 | 14.55, ff_cold | extracted | met |
+| fmax | at least 18.0 GHz | 23.87 | 18.81, ss_hot | extracted | met |
+| monotonic | at least 10 MHz | 38.9 | 29.9, ss_cold | extracted | met |
+| loop_gain | at least 2.0 | 2.54, 2.63 | 2.35, ff_hot VCTRL 0 | extracted | met |
+| startup | at most 3 ns | 0.88, 1.22 | 2.92, ss_cold VCTRL 1.5 | extracted | met |
+| vce_max | at most 1.5 V | 1.51, 1.46 | 1.67, ff_hot VCTRL 0, start-up only | extracted | open |
+| pout | at least -10 dBm | -5.05, -5.99 | -6.83, ss_cold VCTRL 1.5 | extracted | met |
+| phase | 175 to 185 deg | 180.11, 180.29 | 180.31, ss_hot | extracted | met |
+| phase_mismatch | 175 to 185 deg | 179.62 to 180.62 | 30 seeds at tt, VCTRL 0 | extracted | met |
+| phase_noise | at most -78 dBc/Hz | -73.04 | -72.07, ss_cold | extracted, estimate | open |
+| phase_noise_stretch | at most -84 dBc/Hz | -73.04 | tt only | extracted, estimate | stretch, missed |
+| ctrl_noise | at most 10 nV/rtHz | 57.7, 12.7, 63.6 | 78.9, ss_hot VCTRL 1.5 | extracted | open |
+| power | at most 90 mW | 58.1, 82.9 | tt only | extracted | met |
+| model_agreement | at most 3% | none | model not built | none | open |
 
-Where the tt column has two values they are at VCTRL 0 and 1.5 V. The frequency covers 14.86 to 19.20 GHz at tt. The corners move it to 12.13 to 15.06 GHz at ss_hot and 18.40 to 24.83 GHz at ff_cold, so the follower-tuned core covers the band only at tt and the corner rows stay open (document *Sizing of the Hyatune core*).
+Where the tt column has two values they are at VCTRL 0 and 1.5 V (three for ctrl_noise: 0, 0.75 and 1.5 V). The whole circuit covers 12.12 to 23.87 GHz at tt, and 10.24 to 18.81 GHz at ss_hot and 14.55 to 30.25 GHz at ff_cold, so 16 to 18 GHz lies inside the range at every corner. The sweep bench's largest step per 0.15 V is 2.78 GHz (ff_cold), its smallest output power over the range -6.75 dBm (ss_cold) and its smallest half swing 0.197 V (ff_cold); the driver tail carries 10.46 mA or more. The drawn cells' own configurations give core_fmin 15.47 GHz at ff_cold and core_fmax 21.20 GHz at ss_hot on the extracted core with bench currents, and a tail-mirror ratio of 3.92 to 4.15 on the extracted mirror, with zero DRC errors and an LVS match for both (document *Layout of the Hyatune core and mirror*).
+
+The open rows are explained in `signoff/pending` and in the documents: the phase noise in *Phase-noise budget*, the control-path noise in *Control path of Hyatune*, section 6, and the start-up overshoot in *Design failures*, section 16. The records outside CI (crossed corners, mismatch spread, 10 mV sweep, constant IBIAS) are in *Crossed corners and long records*.
 
 ## 3. Commands
 
@@ -56,34 +60,56 @@ The main job runs the whole circuit at the typical corner and prints its frequen
 
     make main
 
-The tests run the measurement code's pytest cases, check that the generated probe sections of the benches are current, and then run `signoff run` whole on every configuration in `signoff/`:
+The tests run the measurement code's pytest cases, check that the generated probe sections of the benches are current, draw the core and the mirror, and then run `signoff run` whole on every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what the project uses (ngspice if it is missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI) and calls `make test`. Other targets: `make tables` (fT and core tables at all corners, about 10 minutes), `make oppoint` (VCE and VBC of every npn13G2 at every corner), `make dcsweep` (headroom of the converter, mirror and bias), `make constant-ibias` (coverage with IBIAS held at 100 uA) and `make no-imbalance` (start-up with the imbalance resistor open).
+`.ci/run` installs what the project uses (ngspice and make if they are missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI) and calls `make test`. Longer records are make targets outside CI, listed in the table below.
+
+| Target | What it records |
+|--------|-----------------|
+| `make tables` | fT tables and the core tables at all five corners |
+| `make oppoint` | VCE and VBC of every npn13G2, and each tail's current against its value at VCE 0.8 V |
+| `make dcsweep` | converter, mirror and bias headroom, tail split and follower current against VCTRL, block currents, VCTRL input capacitance |
+| `make finesweep` | frequency with VCTRL in 10 mV steps at every corner, largest step between neighbours |
+| `make mismatch` | frequency spread under the 30 mismatch seeds at both control ends |
+| `make crossed` | each block's shortest bench at the crossed corners |
+| `make constant-ibias` | coverage with IBIAS held at 100 uA |
+| `make no-imbalance` | start-up with the imbalance resistor open |
+| `make layout-png` | the pictures of both drawn cells |
 
 ## 4. Sign-off
 
-The project needs the `signoff` command, which judges what the project has built and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. The first cut ends with SIGNOFF OPEN, because every row that fails is on the pending list `signoff/pending`, which CI prints. A row that has been met fails CI when it is missed again.
+The project needs the `signoff` command, which judges what the project has built and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. Three configurations are run: `signoff/hyatune.toml` (kind models, every row of the specification on the whole circuit, with the core and mirror extracted), `signoff/hyatune_core.toml` and `signoff/hyatune_mirror.toml` (kind analog, DRC, LVS, extraction and one row each on the drawn cell alone). Rows that are not met stand in `signoff/pending`, which CI prints; a row once met fails CI when it is missed again.
 
 ## 5. Benches
 
-Every bench feeds the circuit from `{vdd}`, drives VCTRL through 1 kOhm, sources IBIAS from a PTAT current and loads each output with 50 Ohm to VCC and 20 fF. Measuring benches start from the operating point with a 1 mV-equivalent imbalance current stepped on at the pair input. The CPU time of one run at tt was measured by rerunning the run's deck alone. The whole `signoff run` took 9 minutes 56 seconds on 8 cores (41.5 CPU-minutes), and `.ci/run` in a fresh clone with an empty HOME took 593 s, nearly all of it the sign-off run.
+Every bench feeds the circuit from `{vdd}`, drives VCTRL through 1 kOhm, sources IBIAS from a PTAT current and loads each output with 50 Ohm to VCC and 20 fF. Measuring benches start from the operating point with a 1 mV-equivalent imbalance current stepped into the collectors.
+
+The CPU time of one run at one corner is given in the table below, measured on the benches' own logs while the design was finished; no single run reaches 10 minutes.
 
 | Bench | Analysis | Figures | CPU per run (s) |
 |-------|----------|---------|-----------------|
-| osc | transient 4 ns, last 2 ns measured | freq_ghz, pout_dbm, phase_deg, power_mw, tail current | 12 |
-| sweep | one transient, VCTRL in 11 steps of 0.15 V | rise_min_mhz and each step's frequency | 84 |
-| loop | AC, loop opened at the pair inputs, replica load | gain_180, f180_ghz, a0 | 0.4 |
-| startup | transient 10 ns from a 100 ps supply ramp | t90_ns, vce_max_v and its device, vcas settling | 30 |
-| ctrlnoise | .noise at reference A's base, referred to VCTRL | vn_1m_nv | 0.4 |
-| pnoise | command: trim to 17 GHz, injections, .noise | l1m_dbc and each contribution | 316 |
+| osc | transient from the operating point, last 2 ns measured | freq_ghz, pout_dbm, phase_deg, power_mw, tail and driver currents | 25 |
+| sweep | one transient, VCTRL in 11 steps of 0.15 V | rise_min_mhz, largest step, smallest pout and swing | 163 to 190 |
+| loop | AC, loop opened at the cascode collectors, extracted replica load | gain_180, f180_ghz, a0 | 3 |
+| startup | transient 10 ns from a 100 ps supply ramp | t90_ns, vce_max_v and its nets, VCTRL excursion and settling, vcas settling | 65 |
+| ctrlnoise | .noise of a copy of the control path held at the whole circuit's operating point | vn_1m_nv, kvco_ghz_per_v | 2 |
+| pnoise | command: trim to 17 GHz, shared injection transients, .noise | l1m_dbc and each contribution | 335 to 498 |
+| core_freq | transient of the drawn core alone with bench currents (hyatune_core) | freq_ghz | 10 |
+| mirror_dc | DC of the drawn mirror (hyatune_mirror) | tail_ratio | 1 |
 
-The planted latch fault (`tests/faults/latch.patch`) closes the loop in the non-inverting sense; the startup row catches it at every corner.
+The planted faults are listed in the table below.
+
+| Fault | Part | Configuration | Caught by |
+|-------|------|---------------|-----------|
+| tests/faults/latch.patch | loop closed non-inverting in `hyatune` | hyatune | startup row |
+| tests/faults/tail_ratio.patch | tail-A mirror ratio halved | hyatune_mirror | mirror_tail_ratio row at every corner |
+| tests/faults/rb_short.patch | one R_BS strapped with Metal1 in the layout script | hyatune_core | LVS |
 
 ## 6. Open items
 
-`signoff/pending` lists the open rows with their best figures and the parts not built yet: the Verilog-A model and its bench, the layout of the core and the mirror, and the two planted faults that need them. Coverage of 16 to 18 GHz at every corner needs about 1.8 to 1 of tuning at tt where the first cut has 1.29 to 1; the loop gain at the bottom of the range and the phase noise miss their limits for reasons given in the documents below.
+`signoff/pending` lists the open rows with their best figures and the parts not built yet (the Verilog-A model and its bench, and the model figure that the tail-ratio fault must move).
 
 ## 7. Documents
 
@@ -91,11 +117,13 @@ The planted latch fault (`tests/faults/latch.patch`) closes the loop in the non-
 |----------|------|
 | Sizing of the Hyatune core | doc/sizing.rst |
 | Core tables (generated) | doc/core_tables.rst |
+| Control path of Hyatune | doc/control_path.rst |
+| Layout of the Hyatune core and mirror | doc/layout.rst |
 | Phase-noise budget | doc/phase_noise_budget.rst |
+| Crossed corners and long records | doc/records.rst |
 | Design review findings | doc/design_review.rst |
 | Design failures | doc/design_failures.rst |
-| Control path and bias notes | doc/notes_bias.md |
 | Phase-noise bench notes | doc/notes_pnoise.md |
 | Measurement notes | doc/notes_measure.md |
 
-The curves `doc/frequency_vs_control.png` (sweep bench, five corners), `doc/loop_gain_tt.png` (loop bench at tt) and `doc/core_tables.png` (core tables) are drawn by `doc/plots.py` from the last sign-off and sizing runs.
+The pictures `doc/layout_core.png` and `doc/layout_mirror.png` are drawn by `make layout-png`; `doc/frequency_vs_control.png`, `doc/loop_gain_tt.png` and `doc/core_tables.png` by `doc/plots.py` from the last sign-off and sizing runs.
