@@ -64,7 +64,7 @@ The tests run the measurement code's pytest cases, check that the generated prob
 
     make test
 
-`.ci/run` installs what the project uses (ngspice and make if they are missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI) and calls `make test`. Longer records are make targets outside CI, listed in the table below.
+`.ci/run` installs what the project uses (ngspice and make if they are missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI) and calls `make test`. In a fresh clone with an empty HOME it took 1739 s on 8 cores, almost all of it the three sign-off runs (the whole circuit's spec group 1461 s, its latch fault 210 s); two scratch simulations ran beside it for the first 20 minutes. Longer records are make targets outside CI, listed in the table below.
 
 | Target | What it records |
 |--------|-----------------|
