@@ -199,3 +199,27 @@ tt with VCTRL 0), and an active device's resistor noise was scaled by the wrong 
 The bench now holds the mirror outputs of a copy of the control path with sources at the
 whole circuit's operating point and reads the current in those sources. The row is still
 missed (document *Control path of Hyatune*, section 6).
+
+18. Phase-noise bench failing its own linearity check at the slow corners
+-------------------------------------------------------------------------
+
+On the extracted core the pnoise bench stopped at ss_hot (12.0%) and ss_cold (40.3%)
+against its 10% linearity limit, after 620 and 780 s. Three causes were mixed: the
+12-phase ISF was interpolated linearly and lost 3 to 5% of its rms; the check kicks
+followed other nodes' kicks and had drifted up to 0.18 rad off the measured phases, which
+left a fixed 0.5 mrad error at the slow follower base; and that base is truly nonlinear
+above about 0.05 fC, in one direction at every phase. The fix was a periodic cubic spline,
+a check run right after the reference with opposite kick pairs, kicks in both directions
+at fbp and bfb so that the square term cancels, 0.05 fC at bfb, and spacing chosen per node
+from the settling measured in the check run. All five corners now pass, at 5.4 to 9.4%,
+in 335 to 498 s (sign-off run named in the README). The limit was not changed.
+
+19. Core tables stopped by one point at ff_hot
+----------------------------------------------
+
+The core tables on the extracted core ran 82 minutes and then stopped at ff_hot, share 0,
+where the AC loop found no operating point with any of the three solver options; the
+script raised the error and the other 92 finished points were not written. The table now
+keeps such a point as failed (gain 0) and goes on. The four other corners were written from
+the finished points (document *Sizing of the Hyatune core*, section 3); the ff_hot tables
+were not rerun.

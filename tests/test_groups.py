@@ -58,28 +58,17 @@ def test_every_device_lands_in_its_group():
     assert [one.name for one in found["follower_fast"]["p"]] == ["x14"]
 
 
-def test_a_device_on_strange_nets_stops_the_bench():
-    text = CORE.replace("Cw0", "X18 pcp vcas itaila gnd npn13g2 nx=1\nCw0")
-    with pytest.raises(pnoise.MeasurementFailed, match="fit no group"):
-        groups(text)
-
-
-def test_unequal_sides_stop_the_bench():
-    text = CORE.replace("X9 pcn inna itaila gnd npn13g2 nx=1\n", "")
-    with pytest.raises(pnoise.MeasurementFailed, match="pair_a"):
-        groups(text)
-
-
-def test_a_noisy_resistor_outside_the_groups_stops_the_bench():
-    text = CORE.replace("Rfloat0 net_22_31 0 1e15", "R9 colp coln 2k")
-    with pytest.raises(pnoise.MeasurementFailed, match="r9"):
-        groups(text)
-
-
-def test_a_large_resistor_on_a_used_net_is_not_floating_metal():
-    text = CORE.replace("Rfloat0 net_22_31 0 1e15", "Rfloat0 pcp 0 1e15")
-    with pytest.raises(pnoise.MeasurementFailed, match="rfloat0"):
-        groups(text)
+# each change breaks the grouping, and the message names what failed
+@pytest.mark.parametrize("old, new, message", [
+    ("Cw0", "X18 pcp vcas itaila gnd npn13g2 nx=1\nCw0", "fit no group"),
+    ("X9 pcn inna itaila gnd npn13g2 nx=1\n", "", "pair_a"),
+    ("Rfloat0 net_22_31 0 1e15", "R9 colp coln 2k", "r9"),
+    ("Rfloat0 net_22_31 0 1e15", "Rfloat0 pcp 0 1e15", "rfloat0"),
+], ids=["strange_nets", "unequal_sides", "noisy_resistor", "large_resistor_on_used_net"])
+def test_a_broken_grouping_stops_the_bench(old, new, message):
+    assert old in CORE
+    with pytest.raises(pnoise.MeasurementFailed, match=message):
+        groups(CORE.replace(old, new))
 
 
 # ------------------------------------------------------------------ currents over the cycle
