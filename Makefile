@@ -15,7 +15,7 @@ CROSSED_OUT     ?= build/crossed
 JOBS            ?= 2
 
 .PHONY: main test pytest signoff layout layout-png probes probes-check tables oppoint dcsweep constant-ibias no-imbalance \
-	finesweep mismatch crossed clean
+	finesweep mismatch crossed fault-model plots clean
 
 # whole circuit at the typical corner: frequency range, supply power, output power
 main:
@@ -112,6 +112,23 @@ crossed:
 		echo "exit $$?" >> $(CROSSED_OUT)/$$bench.txt; \
 		cat $(CROSSED_OUT)/$$bench.txt; \
 	done
+
+# The tail-ratio fault against the model: the model bench on a patched copy of the project
+# and on the project itself, at FAULT_CORNERS. The fault's own row is in hyatune_mirror.
+FAULT_CORNERS ?= tt
+fault-model: layout
+	rm -rf build/fault_model && mkdir -p build/fault_model/copy
+	git ls-files -z | xargs -0 tar -cf - | tar -xf - -C build/fault_model/copy
+	cd build/fault_model/copy && patch -p1 < tests/faults/tail_ratio.patch && $(MAKE) layout
+	cd build/fault_model/copy && signoff sim signoff/hyatune.toml model --corner $(FAULT_CORNERS) \
+		--samples 0 --out ../faulty -j $(JOBS) > ../faulty.txt 2>&1; cat ../faulty.txt
+	signoff sim signoff/hyatune.toml model --corner $(FAULT_CORNERS) --samples 0 \
+		--out build/fault_model/clean -j $(JOBS) > build/fault_model/clean.txt 2>&1; \
+		cat build/fault_model/clean.txt
+
+# datasheet curves from the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py
 
 clean:
 	rm -rf build

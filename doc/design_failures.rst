@@ -223,3 +223,28 @@ script raised the error and the other 92 finished points were not written. The t
 keeps such a point as failed (gain 0) and goes on. The four other corners were written from
 the finished points (document *Sizing of the Hyatune core*, section 3); the ff_hot tables
 were not rerun.
+
+20. Core of the model fed by ideal sinks
+----------------------------------------
+
+The first model bench fed the core's tails and follower outputs from ideal current sinks
+at the mirror's output currents. At tt it ran 1.3% above the whole circuit at VCTRL 0 and
+7 to 8% above it at 0.75 and 1.5 V. The mirror's collectors load the loop: an AC run of the
+extracted mirror reads 8.6 fF at each follower output at 17 GHz, and 9 fF on each follower
+output alone moved the core by 2 to 3.5%. The core bench now keeps the mirror and feeds its
+inputs with the converter's currents. Holding vcas, vcasf and the driver's bias with ideal
+sources still left it 2.5% low at VCTRL 0, so the bias cell stays in the bench too; the
+core bench is the parent without its converter, and at tt it comes within 0.5% of the whole
+circuit (document *Behavioural model of Hyatune*, section 3).
+
+21. Stepped sweep reading frequencies that had not settled
+----------------------------------------------------------
+
+The sweep bench steps VCTRL every 2.5 ns. A single 0.15 to 0.30 V step at tt showed the
+frequency still rising 4 ns after the edge, so the sweep reads up to 2.2% low where the
+tuning is steepest (12.41 GHz at 0.30 V where a transient from the operating point gives
+12.68 GHz, and 13.21 against 13.50 GHz at 0.45 V). The control path takes about 4 ns to
+settle to 0.1% after a 0.15 V step. The monotonic row is not affected, because the lag
+only delays each rise, but the sweep's frequencies are not static values. The model bench's
+stepped transient of the whole circuit uses 5 ns steps and measures the last 1 ns of each;
+the sweep bench was left at 2.5 ns to stay within the CI time.

@@ -73,7 +73,33 @@ def cases():
     files["sine_truncated.csv"] = table[:-9]
     files["sine_three.csv"] = table.replace("\n", ",0\n").replace("v(outp),0", "v(outp),v(outn)")
     files["sine_token.csv"] = table.replace("e-1", "e-l", 1)
+    files |= model_cases()
     return files
+
+
+# ------------------------------------------------------------------ model runs
+MODEL_FREQS = (12e9, 14e9, 17e9, 20e9, 24e9)
+MODEL_DWELL = 0.5e-9
+
+
+def model_cases():
+    """The model's outputs stepped through known frequencies with continuous phase."""
+    rng = np.random.default_rng(SEED + 1)
+    steps = 1.5e-12 * rng.uniform(0.5, 1.5, size=int(2 * len(MODEL_FREQS) * MODEL_DWELL / 1.5e-12))
+    time = np.r_[0.0, np.cumsum(steps)]
+    time = time[time <= len(MODEL_FREQS) * MODEL_DWELL]
+    level = np.minimum((time / MODEL_DWELL).astype(int), len(MODEL_FREQS) - 1)
+    freq = np.asarray(MODEL_FREQS)[level]
+    phase = np.r_[0.0, np.cumsum(0.5 * (freq[1:] + freq[:-1]) * np.diff(time))]
+    carrier = 0.18 * np.cos(2 * np.pi * phase)
+    outp, outn = 2.21 - carrier, 2.21 + carrier
+    paired = "".join(wrdata_line([t, p, t, n]) for t, p, n in zip(time, outp, outn))
+    lines = paired.splitlines(keepends=True)
+    return {
+        "model_steps.txt": paired,
+        "model_swapped.txt": "".join(wrdata_line([t, n, t, p]) for t, p, n in zip(time, outp, outn)),
+        "model_truncated.txt": "".join(lines[:len(lines) // 2]) + lines[len(lines) // 2][:29],
+    }
 
 
 def main(folder=HERE):
