@@ -57,6 +57,7 @@ tables: layout
 	@mkdir -p build/sizing/extracted
 	cp build/extracted/hyatune_core.spice build/sizing/extracted/hyatune_core.sp
 	cp cells/hyatune_driver.sp build/sizing/extracted/hyatune_driver.sp
+	cp cells/hyatune_bias.sp build/sizing/extracted/hyatune_bias.sp
 	$(PYTHON) sizing/core_table.py --cells build/sizing/extracted --view extracted --jobs 4 \
 		--doc doc/core_tables.rst
 
@@ -126,9 +127,10 @@ fault-model: layout
 		--out build/fault_model/clean -j $(JOBS) > build/fault_model/clean.txt 2>&1; \
 		cat build/fault_model/clean.txt
 
-# datasheet curves from the last sign-off run
+# datasheet curves and corner tables from the last sign-off run
 plots:
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/datasheet_table.py
 
 clean:
 	rm -rf build

@@ -183,11 +183,21 @@ attempts are on record, none of them kept.
    2, "vcasf lifted with VCC by 0.48 pF", 1.673, 2.95
    3, "both", 1.558, 3.31
    4, "1.3 pF and 0.05 or 0.12 pF from VCC to ifloor", "1.641, 1.638", "3.32, 3.40"
+   5a, "switched booster on vbp for 1.5 ns, pull-down on vnf", 1.472, 3.55
+   5b, "twice the booster, pull-down from ibias, both switched off on RC pulses", 1.517, 3.42
 
 Raising vcasf or the floor line early turns the sinks on inside the ramp, which moves
-the overshoot to the sink cascodes. The row stays open. The fix that the runs point to
-is a start-up current that charges the tail references quickly and shuts off once they
-settle, so that the loop no longer waits on the slow PTAT line.
+the overshoot to the sink cascodes. The fifth attempt built the start-up current that
+attempts 1 to 4 pointed to: a switched booster that charges vbp in the first 1.5 ns and
+a pull-down on the reference, both off in steady oscillation (0.5 pA at the tt operating
+point, frequency and power unchanged at tt). It brought ff_hot down to 1.47 to 1.52 V,
+but the same fast vbp takes away what starts ss_cold in time, whose t90 at VCTRL 1.5 grew
+to 3.4 to 3.6 ns against the 3 ns of the startup row, and the VBE loop's xqa rose to
+1.54 V at ss_cold. A second mechanism remains at the ss corners during the 100 ps ramp
+itself (the slow followers at 1.47 to 1.53 V at 0.1 ns), which no bias change reaches.
+These runs were made at ff_hot VCTRL 0 and ss_cold VCTRL 1.5 only, on a copy of the
+project (scratch runs ``build/hi/r``), and were not kept. At the ff corners vbp settles
+with about 4 ns rather than 3. The row stays open.
 
 17. Control-path noise read across sense resistors
 --------------------------------------------------
@@ -220,9 +230,12 @@ in 335 to 498 s (sign-off run named in the README). The limit was not changed.
 The core tables on the extracted core ran 82 minutes and then stopped at ff_hot, share 0,
 where the AC loop found no operating point with any of the three solver options; the
 script raised the error and the other 92 finished points were not written. The table now
-keeps such a point as failed (gain 0) and goes on. The four other corners were written from
-the finished points (document *Sizing of the Hyatune core*, section 3); the ff_hot tables
-were not rerun.
+keeps such a point as failed (gain 0) and goes on. A rerun at ff_hot alone then failed the
+AC operating point at every share, with ngspice naming the bench's own stand-in for the
+bias cell, an npn13G2 diode of one emitter fed 1 mA, at 85 C. With the schematic bias cell
+in its place (one for each core of the AC deck) the same point converged in about a
+second, so the tables of all five corners were rerun that way (``make tables``, document
+*Sizing of the Hyatune core*, section 3).
 
 20. Core of the model fed by ideal sinks
 ----------------------------------------
@@ -248,3 +261,14 @@ settle to 0.1% after a 0.15 V step. The monotonic row is not affected, because t
 only delays each rise, but the sweep's frequencies are not static values. The model bench's
 stepped transient of the whole circuit uses 5 ns steps and measures the last 1 ns of each;
 the sweep bench was left at 2.5 ns to stay within the CI time.
+
+22. Steering fit clipped near VCTRL 0
+-------------------------------------
+
+The model's first steering curve was a sum of two tanh terms about one half. Its fit went
+slightly negative below about 0.07 V and was clipped to zero there, which put a kink into
+the model's tuning gain (0.82 GHz/V up to 0.06 V, then 1.6 GHz/V) and left the largest
+error of the tt and ss_hot runs at VCTRL 0 (0.75% and 1.04%, model bench, scratch runs).
+The share is now a logistic whose argument is a cubic in the control voltage. It stays
+within 0 and 1 without a clip, fits the tt sweep to 0.0034 of the tail against 0.0045, and
+the fit is refused if the share falls anywhere from -2.5 to 5 V.

@@ -52,7 +52,7 @@ the ``model`` bench fits them at each corner and writes the instance line into
    "vn_ctrl", "control-path noise at 1 MHz referred to VCTRL (V/rtHz)", ".noise of the control path, weighted by the model's own frequency sensitivities, at the control voltage of 17 GHz"
    "r_term", "back termination (Ohm)", "design value of the driver, 50 Ohm"
    "c_out", "output capacitance (F)", "not fitted, 15 fF default"
-   "sf_core", "white frequency noise of the core (Hz^2/Hz)", "not fitted by the bench; set it from the pnoise figure of the corner, sf_core = 2 (1 MHz)^2 10^(L/10)"
+   "sf_core", "white frequency noise of the core (Hz^2/Hz)", "not fitted by the bench, because the core's impulse-sensitivity estimate takes the pnoise bench's 335 to 498 s; set it from the pnoise figure L of the corner less its control-path part (l1m_ctrl_dbc), as sf_core = 2 (1 MHz)^2 10^(L/10)"
 
 3. Model bench
 --------------
@@ -87,3 +87,18 @@ The bench prints each level's two frequencies, the fit residuals, ``model_fmin_g
 ``error_pct`` and its own CPU time. The core bench started with ideal sinks in place of
 the mirror and ran up to 8% fast, and the transistor sweep with the sweep bench's 2.5 ns
 levels read up to 2.2% low; both are in document *Design failures*, sections 20 and 21.
+
+4. Results
+----------
+
+The model bench's figures and the fitted parameters at each corner are in the tables
+below, generated from the sign-off run named in the README (``make plots``).
+
+.. include:: model_figures.rst
+
+At every corner the model stays within the row's 3% of the transistor circuit, 0.66 to
+0.98% at worst. The largest difference is at VCTRL 0 at four corners, where the model runs
+0.66 to 0.85% below the whole circuit (at tt the core bench fed by the converter's currents
+runs 0.5% below it there), and at 0.45 V at ff_cold, where the steering bends fastest. The
+tail-ratio fault moves the model's figures as recorded in document *Crossed corners and
+long records*, section 6.

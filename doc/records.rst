@@ -98,3 +98,28 @@ in the driver tail and -7.04 dBm at ss_hot.
 circuit starts from the simulator's own round-off in 0.92 ns at VCTRL 0 and 1.23 ns at
 1.5 V, against 0.88 and 1.22 ns with the 1 mV imbalance, which is why the benches keep a
 defined imbalance rather than rely on round-off.
+
+6. Tail-ratio fault against the model
+-------------------------------------
+
+``make fault-model`` copies the project into ``build/fault_model``, applies the planted
+fault ``tests/faults/tail_ratio.patch`` (two of the four tail-A outputs moved onto tail
+B, so tail A copies its reference at 2:1), redraws the mirror and runs the model bench
+at tt on the copy and on the project itself. The model is refitted from the faulty
+blocks, so it still follows the faulty transistors, and its own figures move with the
+fault.
+
+.. csv-table:: Model bench at tt with and without the tail-ratio fault (make fault-model)
+   :header: figure, project, with the fault
+
+   model_fmin_ghz, 12.03, 12.08
+   model_fmax_ghz, 23.87, 17.67
+   model_kvco_ghz_per_v (at 17 GHz), 11.69, 3.89
+   model_v17_v, 0.792, 1.212
+   model_vn_ctrl_nv, 9.4, 33.7
+   transistor circuit at 1.5 V (GHz), 23.88, 17.66
+   error_pct, 0.709, 0.652
+
+With the fault the top of the range falls from 23.9 to 17.7 GHz, below the 18.0 GHz of
+the fmax row, and the model's tuning gain at 17 GHz falls to a third. In the sign-off the
+same fault fails mirror_tail_ratio at every corner (``signoff/hyatune_mirror.toml``).

@@ -58,26 +58,26 @@ are driven at the replica's DC level plus the test signal, and its cascodes feed
 core and driver biased alike, so the returned signal sees the same load as in the closed
 loop. The share s of pair A steps by 0.05, with 0.02 and 0.98 added for the ends of the
 steering. ``make tables`` runs it on the drawn core as extracted by ``signoff extract``,
-with the schematic driver, a PTAT tail of 4.0 mA and follower sinks at 0.63 mA plus
-2.14 mA times s (at 27 C). The full tables are in the generated document *Core tables*;
-the summary below comes from one such run on the committed core (scratch folder
-``build/me/ctab``, whose finished points were written into the tables).
+with the schematic driver and the schematic bias cell (one for each core of the AC deck),
+a PTAT tail of 4.0 mA and follower sinks at 0.63 mA plus 2.14 mA times s (at 27 C). The
+full tables are in the generated document *Core tables*; the summary below comes from
+``make tables`` on the committed core, all 115 points of the five corners converged.
 
-.. csv-table:: Extracted core: frequency and loop gain at the ends of the steering
+.. csv-table:: Extracted core: frequency and loop gain at the ends of the steering (make tables)
    :header: corner, f at s 0.02 (GHz), gain_180, f at s 0.98 (GHz), gain_180, smallest gain_180, step per 0.05 (GHz), smallest swing (V)
 
-   tt,      12.52, 2.57, 25.30, 2.58, 2.24, 0.34 to 0.85, 0.250
-   ss_hot,  10.54, 2.60, 21.12, 2.64, 2.25, 0.26 to 0.67, 0.325
-   ss_cold, 10.83, 2.69, 22.08, 2.65, 2.35, 0.29 to 0.77, 0.225
-   ff_cold, 15.11, 2.47, 30.77, 2.43, 2.17, 0.48 to 1.16, 0.178
+   tt,      12.61, 2.57, 25.69, 2.56, 2.24, 0.40 to 0.85, 0.234
+   ss_hot,  10.67, 2.60, 21.09, 2.63, 2.24, 0.31 to 0.67, 0.324
+   ss_cold, 10.95, 2.69, 22.72, 2.64, 2.35, 0.38 to 0.76, 0.214
+   ff_cold, 15.09, 2.47, 31.55, 2.40, 2.16, 0.55 to 1.09, 0.166
+   ff_hot,  14.68, 2.42, 29.12, 2.43, 2.09, 0.44 to 0.93, 0.257
 
-The frequency rises at every step of the share, by 0.26 to 1.16 GHz for every 0.05, so the
-loop moves smoothly between the paths, and the loop gain at the crossing stays at 2.17 or
-more across the range. ff_hot is missing from the tables: the AC loop of its first point
-(s 0) found no operating point with any of the three options below, and the run stopped
-there after 82 minutes. The script now keeps such a point as failed and goes on, but the
-ff_hot tables were not rerun. At ff_hot the whole circuit's loop bench gives the loop gain
-at both control ends, and its osc and sweep benches the frequency.
+The frequency rises at every step of the share, by 0.31 to 1.09 GHz for every 0.05, so the
+loop moves smoothly between the paths, and the loop gain at the crossing stays at 2.09 or
+more across the range at every corner, the least at ff_hot. An earlier run used an
+npn13G2 diode fed 1 mA in place of the bias cell; it found no AC operating point at
+ff_hot, and at its four other corners the frequencies at the ends of the steering differed
+from these by up to 2.9% (document *Design failures*, section 19).
 
 4. Trials
 ---------

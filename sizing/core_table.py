@@ -22,7 +22,6 @@ from hyatune import measure  # noqa: E402
 TAIL_MA     = 4.0           # PTAT total, pair A plus pair B
 FLOOR_MA    = 0.63          # PTAT follower floor
 SPAN_MA     = 2.14          # follower span, rises with pair A's share
-DRIVER_MA   = 10.0
 SHARES      = sorted({round(0.05 * step, 2) for step in range(21)} | {0.02, 0.98})
 
 STOP        = 10e-9
@@ -33,7 +32,7 @@ CORE_PORTS  = "vcas itaila itailb inpa inna inpb innb fap fan fbp fbn ccp ccn co
 # ------------------------------------------------------------------ decks
 def cells(folder):
     return "".join((folder / f"{name}.sp").read_text() + "\n"
-                   for name in ("hyatune_core", "hyatune_driver"))
+                   for name in ("hyatune_core", "hyatune_driver", "hyatune_bias"))
 
 
 def currents(corner, share, scale):
@@ -48,7 +47,6 @@ def instance(name, suffix, corner, share, scale, closed):
     """One core with its bench currents and a driver on its collectors."""
     ia, ib, follower = currents(corner, share, scale)
     nets = {net: f"{net}{suffix}" for net in CORE_PORTS.split()}
-    nets["vcas"] = "vcas"
     if closed:
         nets |= {"inpa": nets["fap"], "inna": nets["fan"], "inpb": nets["fbp"], "innb": nets["fbn"]}
     lines = [f"x{name} vcc 0 " + " ".join(nets[net] for net in CORE_PORTS.split()) + " hyatune_core",
@@ -56,17 +54,19 @@ def instance(name, suffix, corner, share, scale, closed):
              f"itb{suffix} {nets['itailb']} 0 {ib:.6f}m"]
     for net in ("fap", "fan", "fbp", "fbn"):
         lines.append(f"i{net}{suffix} {nets[net]} 0 {follower:.6f}m")
-    lines += [f"xd{suffix} vcc 0 {nets['colp']} {nets['coln']} bdrv outp{suffix} outn{suffix} hyatune_driver",
-              f"rop{suffix} outp{suffix} vcc 50", f"ron{suffix} outn{suffix} vcc 50"]
+    lines += [f"xd{suffix} vcc 0 {nets['colp']} {nets['coln']} bdrv{suffix} outp{suffix} outn{suffix} hyatune_driver",
+              f"rop{suffix} outp{suffix} vcc 50", f"ron{suffix} outn{suffix} vcc 50",
+              f"bib{suffix} 0 ibias{suffix} i = 100u*(temper+273.15)/300.15",
+              f"xb{suffix} vcc 0 ibias{suffix} vbp{suffix} vbf{suffix} vnf{suffix} ifloor{suffix} bdrv{suffix} "
+              f"vcas{suffix} vcasf{suffix} hyatune_bias"]
     return "\n".join(lines), nets
 
 
 def common(corner):
-    # an npn13G2 diode at a tenth of the driver's tail stands in for the bias cell
-    return "\n".join([
-        "vcc   vcc  0 {vdd}", "vcas  vcas 0 {vdd-0.23}",
-        f"ibd   vcc  bdrv {DRIVER_MA / 10}m",
-        "xqbd  bdrv bdrv ebd 0 npn13G2 Nx=1", "xrbd  ebd  0 0 rppd w=10u l=15.3u"])
+    # Each core has its own bias cell for vcas and the driver's tail. An npn13G2 diode fed
+    # 1 mA stood in for the bias cell at first and left the AC loop with no operating point
+    # at ff_hot.
+    return "vcc   vcc  0 {vdd}"
 
 
 def tran_deck(corner, share, scale, folder):
@@ -190,7 +190,7 @@ def write_doc(rows, scale, path, view):
         "Core tables",
         "===========",
         "",
-        f"The {view} two-path core is loaded by the schematic driver and fed by bench",
+        f"The {view} two-path core is loaded by the schematic driver, biased by the schematic bias cell and fed by bench",
         f"currents along the plan's path: a PTAT tail of {scale['tail']} mA at 27 C split between",
         f"pair A (share s) and pair B, and four follower sinks at a PTAT floor of {scale['floor']} mA",
         f"at 27 C plus {scale['span']} mA times s. Each point is one AC run of the loop opened at",

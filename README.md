@@ -29,7 +29,7 @@ The ports of `hyatune` are VCC, GND, VCTRL (0 to 1.5 V through 1 kOhm), IBIAS (1
 
 ## 2. Results
 
-The table gives every row of the specification. Figures come from `signoff run signoff/hyatune.toml` of the committed design (23.5 minutes on 8 cores, run while the design was finished and again by CI). Every bench simulates the whole circuit with the core and the mirror extracted from their layouts, and the converter, bias, driver and parent from their schematics with estimated wire loads; the source column says so as "extracted". The worst value is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ends of the control range unless the row names fewer.
+The table gives every row of the specification. Figures come from `signoff run signoff/hyatune.toml` of the committed design (the spec group took 954 s on 8 cores with the core tables running beside it, and again by CI); the datasheet gives each row at every corner. Every bench simulates the whole circuit with the core and the mirror extracted from their layouts, and the converter, bias, driver and parent from their schematics with estimated wire loads; the source column says so as "extracted". The worst value is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ends of the control range unless the row names fewer.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |-----|-------|----|--------------|--------|--------|
@@ -48,9 +48,9 @@ The table gives every row of the specification. Figures come from `signoff run s
 | phase_noise_stretch | at most -84 dBc/Hz | -73.04 | tt only | extracted, estimate | stretch, missed |
 | ctrl_noise | at most 10 nV/rtHz | 57.7, 12.7, 63.6 | 78.9, ss_hot VCTRL 1.5 | extracted | open |
 | power | at most 90 mW | 58.1, 82.9 | tt only | extracted | met |
-| model_agreement | at most 3% | none | model not built | none | open |
+| model_agreement | at most 3% | 0.71 | 0.98, ff_cold VCTRL 0.45 | model against extracted | met |
 
-Where the tt column has two values they are at VCTRL 0 and 1.5 V (three for ctrl_noise: 0, 0.75 and 1.5 V). The whole circuit covers 12.12 to 23.87 GHz at tt, and 10.24 to 18.81 GHz at ss_hot and 14.55 to 30.25 GHz at ff_cold, so 16 to 18 GHz lies inside the range at every corner. The sweep bench's largest step per 0.15 V is 2.78 GHz (ff_cold), its smallest output power over the range -6.75 dBm (ss_cold) and its smallest half swing 0.197 V (ff_cold); the driver tail carries 10.46 mA or more. The drawn cells' own configurations give core_fmin 15.47 GHz at ff_cold and core_fmax 21.20 GHz at ss_hot on the extracted core with bench currents, and a tail-mirror ratio of 3.92 to 4.15 on the extracted mirror, with zero DRC errors and an LVS match for both (document *Layout of the Hyatune core and mirror*).
+Where the tt column has two values they are at VCTRL 0 and 1.5 V (three for ctrl_noise: 0, 0.75 and 1.5 V). The whole circuit covers 12.12 to 23.87 GHz at tt, and 10.24 to 18.81 GHz at ss_hot and 14.55 to 30.25 GHz at ff_cold, so 16 to 18 GHz lies inside the range at every corner. The sweep bench's largest step per 0.15 V is 2.78 GHz (ff_cold), its smallest output power over the range -6.75 dBm (ss_cold) and its smallest half swing 0.197 V (ff_cold); the driver tail carries 10.46 mA or more. The sweep bench reads each level 1.5 to 2.5 ns after its step, before the control path has settled, so its frequencies run up to 2.2% low where the tuning is steepest (document *Design failures*, section 21); the model bench's transistor sweep waits 4 ns and gives the settled curve of the datasheet. The Verilog-A model agrees with the transistors within 0.66 to 0.98% at every corner (model bench, document *Behavioural model of Hyatune*). The drawn cells' own configurations give core_fmin 15.47 GHz at ff_cold and core_fmax 21.20 GHz at ss_hot on the extracted core with bench currents, and a tail-mirror ratio of 3.92 to 4.15 on the extracted mirror, with zero DRC errors and an LVS match for both (document *Layout of the Hyatune core and mirror*).
 
 The open rows are explained in `signoff/pending` and in the documents: the phase noise in *Phase-noise budget*, the control-path noise in *Control path of Hyatune*, section 6, and the start-up overshoot in *Design failures*, section 16. The records outside CI (crossed corners, mismatch spread, 10 mV sweep, constant IBIAS) are in *Crossed corners and long records*.
 
@@ -76,6 +76,8 @@ The tests run the measurement code's pytest cases, check that the generated prob
 | `make crossed` | each block's shortest bench at the crossed corners |
 | `make constant-ibias` | coverage with IBIAS held at 100 uA |
 | `make no-imbalance` | start-up with the imbalance resistor open |
+| `make fault-model` | the model bench at tt on a copy with the tail-ratio fault and on the project |
+| `make plots` | the datasheet's curves from the last sign-off run |
 | `make layout-png` | the pictures of both drawn cells |
 
 ## 4. Sign-off
@@ -96,6 +98,7 @@ The CPU time of one run at one corner is given in the table below, measured on t
 | startup | transient 10 ns from a 100 ps supply ramp | t90_ns, vce_max_v and its nets, VCTRL excursion and settling, vcas settling | 65 |
 | ctrlnoise | .noise of a copy of the control path held at the whole circuit's operating point | vn_1m_nv, kvco_ghz_per_v | 2 |
 | pnoise | command: trim to 17 GHz, shared injection transients, .noise | l1m_dbc and each contribution | 335 to 498 |
+| model | command: control DC sweep, core transient fed by the converter's currents, fits, the compiled model in 10 mV steps, the whole circuit in 11 settled steps | error_pct, model_fmin_ghz, model_fmax_ghz, model_kvco_ghz_per_v | 293 to 324 (363 to 522 in scratch runs beside other jobs) |
 | core_freq | transient of the drawn core alone with bench currents (hyatune_core) | freq_ghz | 10 |
 | mirror_dc | DC of the drawn mirror (hyatune_mirror) | tail_ratio | 1 |
 
@@ -104,14 +107,36 @@ The planted faults are listed in the table below.
 | Fault | Part | Configuration | Caught by |
 |-------|------|---------------|-----------|
 | tests/faults/latch.patch | loop closed non-inverting in `hyatune` | hyatune | startup row |
-| tests/faults/tail_ratio.patch | tail-A mirror ratio halved | hyatune_mirror | mirror_tail_ratio row at every corner |
+| tests/faults/tail_ratio.patch | tail-A mirror ratio halved | hyatune_mirror | mirror_tail_ratio row at every corner; `make fault-model` records the model's figures moving (fmax 23.87 to 17.67 GHz at tt) |
 | tests/faults/rb_short.patch | one R_BS strapped with Metal1 in the layout script | hyatune_core | LVS |
 
-## 6. Open items
+## 6. Behavioural model
 
-`signoff/pending` lists the open rows with their best figures and the parts not built yet (the Verilog-A model and its bench, and the model figure that the tail-ratio fault must move).
+`model/hyatune.va` is a Verilog-A model of the whole oscillator with the ports of `hyatune`, for PLL decks: the converter's steering and follower current against VCTRL, the core's frequency along that path, phase integrated with ddt on an internal node, and the driver's outputs as Norton stages. Its equations and the source of each parameter are in document *Behavioural model of Hyatune*. The `model` bench fits its parameters at each corner from block simulations and compares it with the whole transistor circuit over the control range (row model_agreement); each run leaves the fitted instance line in `parameters.txt` of its folder under `build/signoff/hyatune/spec/model/`.
 
-## 7. Documents
+To use it in an ngspice deck, compile it once with OpenVAF, load the library in the deck's control section before the circuit is parsed, and instance it with an `N` prefix and the corner's parameters:
+
+    openvaf model/hyatune.va -o hyatune.osdi
+
+    * PLL deck
+    .model hyatune hyatune
+    nvco  vcc 0 vctrl ibias outp outn hyatune s_v=0.748 s_w=0.22 ...
+    .control
+    pre_osdi hyatune.osdi
+    tran 1p 200n
+    .endc
+
+The defaults in the file are near the tt fit. The model starts oscillating at t = 0 with its full amplitude, follows VCTRL without the transistor control path's settling (about 4 ns to 0.1% after a 0.15 V step), and is noiseless in a transient; in .noise, vn_ctrl adds the control path's noise at VCTRL and sf_core a white frequency noise, which the bench does not fit (set it from the phase-noise figure of the corner in the datasheet).
+
+## 7. Datasheet
+
+`doc/datasheet.rst` is the datasheet for a designer who drops Hyatune into a PLL: pins, operating conditions, every row of the specification at each corner with its source and its run, the curves, the records outside CI and the model.
+
+## 8. Open items
+
+`signoff/pending` lists the open rows with their best figures: phase_noise, ctrl_noise and vce_max, each missed after three or more recorded attempts, and the project's own crossed-corner case crossed_loop_gain, and one part not built: the model bench does not fit the model's core frequency noise (model_core_noise).
+
+## 9. Documents
 
 | Document | File |
 |----------|------|
@@ -125,5 +150,7 @@ The planted faults are listed in the table below.
 | Design failures | doc/design_failures.rst |
 | Phase-noise bench notes | doc/notes_pnoise.md |
 | Measurement notes | doc/notes_measure.md |
+| Behavioural model of Hyatune | doc/model.rst |
+| Hyatune datasheet | doc/datasheet.rst |
 
-The pictures `doc/layout_core.png` and `doc/layout_mirror.png` are drawn by `make layout-png`; `doc/frequency_vs_control.png`, `doc/loop_gain_tt.png` and `doc/core_tables.png` by `doc/plots.py` from the last sign-off and sizing runs.
+The pictures `doc/layout_core.png` and `doc/layout_mirror.png` are drawn by `make layout-png`; `doc/frequency_vs_control.png`, `doc/loop_gain.png`, `doc/startup.png`, `doc/outputs.png`, `doc/phase_noise.png` and `doc/core_tables.png` by `doc/plots.py` (`make plots`) from the last sign-off and sizing runs, and the datasheet's corner table `doc/datasheet_figures.rst` by `doc/datasheet_table.py` from the same sign-off run.
