@@ -181,8 +181,8 @@ The minor findings of both plans are kept below with the present state.
    * - M6
      - CPU time was under-counted.
      - One stepped transient for the sweep; shared transients in pnoise.
-     - The README's table of CPU times; the model bench takes 293 to 324 s a corner in
-       the sign-off run.
+     - The README's table of CPU times; the model bench takes 293 to 446 s a corner in
+       the sign-off and CI runs.
    * - M7
      - The tail-noise line was over budget.
      - Tails and sinks degenerated; the tail line is measured.

@@ -64,7 +64,7 @@ The tests run the measurement code's pytest cases, check that the generated prob
 
     make test
 
-`.ci/run` installs what the project uses (ngspice and make if they are missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI) and calls `make test`. In a fresh clone with an empty HOME it took 1739 s on 8 cores, almost all of it the three sign-off runs (the whole circuit's spec group 1461 s, its latch fault 210 s); two scratch simulations ran beside it for the first 20 minutes. Longer records are make targets outside CI, listed in the table below.
+`.ci/run` installs what the project uses (ngspice and make if they are missing, and numpy, scipy, matplotlib, pytest and gdstk from PyPI), stops if `signoff` or `openvaf` is missing, and calls `make test`. In a fresh clone of commit 51132b3 with an empty HOME and nothing else running it took 1238 s on 8 cores: pytest 182 passed, the whole circuit's spec group 1090 s and its latch fault 104 s (SIGNOFF OPEN, every failure on the pending list), and both drawn cells SIGNOFF PASS. Longer records are make targets outside CI, listed in the table below.
 
 | Target | What it records |
 |--------|-----------------|
@@ -98,7 +98,7 @@ The CPU time of one run at one corner is given in the table below, measured on t
 | startup | transient 10 ns from a 100 ps supply ramp | t90_ns, vce_max_v and its nets, VCTRL excursion and settling, vcas settling | 65 |
 | ctrlnoise | .noise of a copy of the control path held at the whole circuit's operating point | vn_1m_nv, kvco_ghz_per_v | 2 |
 | pnoise | command: trim to 17 GHz, shared injection transients, .noise | l1m_dbc and each contribution | 335 to 498 |
-| model | command: control DC sweep, core transient fed by the converter's currents, fits, the compiled model in 10 mV steps, the whole circuit in 11 settled steps | error_pct, model_fmin_ghz, model_fmax_ghz, model_kvco_ghz_per_v | 293 to 324 (363 to 522 in scratch runs beside other jobs) |
+| model | command: control DC sweep, core transient fed by the converter's currents, fits, the compiled model in 10 mV steps, the whole circuit in 11 settled steps | error_pct, model_fmin_ghz, model_fmax_ghz, model_kvco_ghz_per_v | 293 to 324 in the sign-off run, 372 to 446 in the CI run of 51132b3, up to 522 in scratch runs |
 | core_freq | transient of the drawn core alone with bench currents (hyatune_core) | freq_ghz | 10 |
 | mirror_dc | DC of the drawn mirror (hyatune_mirror) | tail_ratio | 1 |
 
