@@ -657,6 +657,14 @@ def main():
     levels["tail"] = total(groups["tail_fm"] + groups["tail_white"])
 
     figures = {"l1m_dbc": total(every), "l1m_stationary_dbc": stationary}
+
+    # White frequency noise of the Verilog-A model's core: everything but the converter, the
+    # bias lines at 1 MHz and the control source, which the model takes as vn_ctrl at VCTRL
+    # or leaves to the PLL deck.
+    model_core = total([source for name, sources in groups.items()
+                        if name.startswith("core") or name in ("driver", "tail_white") for source in sources])
+    figures["model_l1m_core_dbc"] = model_core
+    figures["model_sf_core_hz2"] = 2 * OFFSET_HZ ** 2 * 10 ** (model_core / 10)
     order = ["core", "tail", "ctrl", "source", "driver", "core_load", "core_base_fast", "core_base_slow",
              "core_pair_a", "core_pair_b", "core_cascode", "core_follower_fast", "core_follower_slow",
              "tail_fm", "tail_white"]

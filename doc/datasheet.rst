@@ -142,9 +142,9 @@ The figures of sections 4 and 5 come from one ``signoff run signoff/hyatune.toml
 the committed design, made on 2026-12-20 into ``build/signoff/hyatune`` (not committed;
 CI repeats it on every landing). Its spec group ran the osc, sweep, loop, startup,
 ctrlnoise, pnoise and model benches at the five corners, both control ends where the row
-asks, and the 30 mismatch seeds at tt, in 954 s on 8 cores with the core tables
-running beside it; the CI run of commit 51132b3 printed the same figures. The drawn core
-and mirror were signed off alone in ``signoff/hyatune_core.toml`` and ``signoff/hyatune_mirror.toml``
+asks, and the 30 mismatch seeds at tt, in 1132 s on 8 cores; the CI run of commit
+51132b3 printed the same figure for every row. The drawn core and mirror were signed off
+alone in ``signoff/hyatune_core.toml`` and ``signoff/hyatune_mirror.toml``
 (DRC, LVS, capacitance extraction and one row each).
 
 What was not run, or only estimated:

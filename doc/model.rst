@@ -37,7 +37,12 @@ which stop OpenVAF.
 
 Every parameter is an instance parameter. The defaults in the file are near the tt fit;
 the ``model`` bench fits them at each corner and writes the instance line into
-``parameters.txt`` of its run folder.
+``parameters.txt`` of its run folder. The one exception is sf_core. The core's noise
+needs the impulse-sensitivity estimate of the pnoise bench (335 to 498 s a corner), which
+would take the model bench past 10 minutes, so the pnoise bench of the same sign-off run
+prints it at each corner from its own contributions. It leaves out the converter and the
+bias lines at 1 MHz, which vn_ctrl carries, and the 1 kOhm control source, which a PLL
+deck has of its own.
 
 .. csv-table:: Model parameters
    :header: parameters, meaning, source
@@ -52,7 +57,7 @@ the ``model`` bench fits them at each corner and writes the instance line into
    "vn_ctrl", "control-path noise at 1 MHz referred to VCTRL (V/rtHz)", ".noise of the control path, weighted by the model's own frequency sensitivities, at the control voltage of 17 GHz"
    "r_term", "back termination (Ohm)", "design value of the driver, 50 Ohm"
    "c_out", "output capacitance (F)", "not fitted, 15 fF default"
-   "sf_core", "white frequency noise of the core (Hz^2/Hz)", "not fitted by the bench, because the core's impulse-sensitivity estimate takes the pnoise bench's 335 to 498 s; set it from the pnoise figure L of the corner less its control-path part (l1m_ctrl_dbc), as sf_core = 2 (1 MHz)^2 10^(L/10)"
+   "sf_core", "white frequency noise of the core (Hz^2/Hz)", "pnoise bench at the same corner: its core, tail-white and driver contributions at 1 MHz, printed as model_sf_core_hz2 = 2 (1 MHz)^2 10^(L/10)"
 
 3. Model bench
 --------------

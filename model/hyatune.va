@@ -54,7 +54,7 @@ electrical control, deviation, phase;
 
 // noise
 (* type="instance" *) parameter real vn_ctrl = 10e-9     from [0:inf); // control .noise
-(* type="instance" *) parameter real sf_core = 1e3       from [0:inf); // pnoise bench, tt
+(* type="instance" *) parameter real sf_core = 6.8e4     from [0:inf); // pnoise bench, tt: core, tail white, driver
 
 // ------------------------------------------------------------------ constants
 localparam real f_floor = 1e9;        // Hz

@@ -29,7 +29,7 @@ The ports of `hyatune` are VCC, GND, VCTRL (0 to 1.5 V through 1 kOhm), IBIAS (1
 
 ## 2. Results
 
-The table gives every row of the specification. Figures come from `signoff run signoff/hyatune.toml` of the committed design (the spec group took 954 s on 8 cores with the core tables running beside it, and again by CI); the datasheet gives each row at every corner. Every bench simulates the whole circuit with the core and the mirror extracted from their layouts, and the converter, bias, driver and parent from their schematics with estimated wire loads; the source column says so as "extracted". The worst value is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ends of the control range unless the row names fewer.
+The table gives every row of the specification. Figures come from `signoff run signoff/hyatune.toml` of the committed design (the spec group took 1132 s on 8 cores; the CI run of commit 51132b3 printed the same figure for every row); the datasheet gives each row at every corner. Every bench simulates the whole circuit with the core and the mirror extracted from their layouts, and the converter, bias, driver and parent from their schematics with estimated wire loads; the source column says so as "extracted". The worst value is over the five corners (tt, ss_hot, ss_cold, ff_cold, ff_hot) and both ends of the control range unless the row names fewer.
 
 | Row | Limit | tt | Worst, where | Source | Status |
 |-----|-------|----|--------------|--------|--------|
@@ -98,7 +98,7 @@ The CPU time of one run at one corner is given in the table below, measured on t
 | startup | transient 10 ns from a 100 ps supply ramp | t90_ns, vce_max_v and its nets, VCTRL excursion and settling, vcas settling | 65 |
 | ctrlnoise | .noise of a copy of the control path held at the whole circuit's operating point | vn_1m_nv, kvco_ghz_per_v | 2 |
 | pnoise | command: trim to 17 GHz, shared injection transients, .noise | l1m_dbc and each contribution | 335 to 498 |
-| model | command: control DC sweep, core transient fed by the converter's currents, fits, the compiled model in 10 mV steps, the whole circuit in 11 settled steps | error_pct, model_fmin_ghz, model_fmax_ghz, model_kvco_ghz_per_v | 293 to 324 in the sign-off run, 372 to 446 in the CI run of 51132b3, up to 522 in scratch runs |
+| model | command: control DC sweep, core transient fed by the converter's currents, fits, the compiled model in 10 mV steps, the whole circuit in 11 settled steps | error_pct, model_fmin_ghz, model_fmax_ghz, model_kvco_ghz_per_v | 293 to 446 in three sign-off and CI runs, up to 522 in scratch runs |
 | core_freq | transient of the drawn core alone with bench currents (hyatune_core) | freq_ghz | 10 |
 | mirror_dc | DC of the drawn mirror (hyatune_mirror) | tail_ratio | 1 |
 
@@ -126,7 +126,7 @@ To use it in an ngspice deck, compile it once with OpenVAF, load the library in 
     tran 1p 200n
     .endc
 
-The defaults in the file are near the tt fit. The model starts oscillating at t = 0 with its full amplitude, follows VCTRL without the transistor control path's settling (about 4 ns to 0.1% after a 0.15 V step), and is noiseless in a transient; in .noise, vn_ctrl adds the control path's noise at VCTRL and sf_core a white frequency noise, which the bench does not fit (set it from the phase-noise figure of the corner in the datasheet).
+The defaults in the file are near the tt fit. The model starts oscillating at t = 0 with its full amplitude, follows VCTRL without the transistor control path's settling (about 4 ns to 0.1% after a 0.15 V step), and is noiseless in a transient; in .noise, vn_ctrl adds the control path's noise at VCTRL and sf_core the core's white frequency noise, which the pnoise bench prints at each corner as model_sf_core_hz2.
 
 ## 7. Datasheet
 
@@ -134,7 +134,7 @@ The defaults in the file are near the tt fit. The model starts oscillating at t 
 
 ## 8. Open items
 
-`signoff/pending` lists the open rows with their best figures: phase_noise, ctrl_noise and vce_max, each missed after three or more recorded attempts, and the project's own crossed-corner case crossed_loop_gain, and one part not built: the model bench does not fit the model's core frequency noise (model_core_noise).
+`signoff/pending` lists the open rows with their best figures: phase_noise, ctrl_noise and vce_max, each missed after three or more recorded attempts, and the project's own crossed-corner case crossed_loop_gain. Every part of the specification is built.
 
 ## 9. Documents
 

@@ -74,7 +74,7 @@ The core's densities are taken from the operating point: thermal noise 4kT/R wit
 | `l1m_ctrl_dbc` | converter and reference A at 1 MHz | `.noise`, frequency deviation | none (FM) |
 | `l1m_source_dbc` | 1 kOhm control source | `.noise`, frequency deviation | none (FM) |
 
-The shot noise of the pairs and followers follows their current over the cycle. Each device's collector and base current at every phase is read from a DC sweep of the same device (without self-heating) at the base-emitter voltage that the reference run averages at that phase, with the mean collector-emitter voltage. The waveform is scaled so that its mean is the operating point's current, and a scale outside 0.5 to 2 stops the bench. A density 2q i(phi) through Gamma(phi) acts as 2q I through Gamma(phi) sqrt(i(phi)/I). `l1m_dbc` uses these weighted densities. `l1m_stationary_dbc` is the same sum with stationary densities, for comparison.
+The shot noise of the pairs and followers follows their current over the cycle. Each device's collector and base current at every phase is read from a DC sweep of the same device (without self-heating) at the base-emitter voltage that the reference run averages at that phase, with the mean collector-emitter voltage. The waveform is scaled so that its mean is the operating point's current, and a scale outside 0.5 to 2 stops the bench. A density 2q i(phi) through Gamma(phi) acts as 2q I through Gamma(phi) sqrt(i(phi)/I). `l1m_dbc` uses these weighted densities. `l1m_stationary_dbc` is the same sum with stationary densities, for comparison. `model_l1m_core_dbc` is the sum of the core, tail-white and driver lines alone, and `model_sf_core_hz2` the white frequency noise 2 f_off^2 10^(L/10) that gives it, which the Verilog-A model takes as sf_core; the converter and the bias lines at 1 MHz reach the model through vn_ctrl, and the control source is left to the deck that uses the model.
 
 The bias and control path are simulated in their own `.noise` deck. It places `hyatune_vi`, `hyatune_bias` and `hyatune_mirror` as `hyatune` does, holds the tail and follower nets with 0 V sources at the whole circuit's operating-point voltages, and loads `vcas` and `bdrv` with the base currents that the core and driver draw there. Current-controlled sources sum each tail and sink current times its sensitivity into one output, so that noise shared by the outputs (the converter, the references, the bias cell) adds as it does in the oscillator. The sensitivities (Hz/A) are the means of the tail and follower ISFs divided by 2 pi, printed as `k_<node>_ghz_ma`. The output density at 1 MHz is in Hz/rtHz, and L = S_df / (2 f_off^2). ngspice's listing of each device splits it among the converter with reference A, the 1 kOhm source and everything else. The listed devices must add up to the total within 1%, and every density must be finite and not negative. The white noise of the tails and sinks near the harmonics is weighted harmonic by harmonic with their densities at 17, 34, 51 and 68 GHz, the last held for higher harmonics. The DC term of those ISFs is left out there, because the FM path covers it.
 
