@@ -241,22 +241,26 @@ second, so the tables of all five corners were rerun that way (``make tables``, 
 ----------------------------------------
 
 The first model bench fed the core's tails and follower outputs from ideal current sinks
-at the mirror's output currents. At tt it ran 1.3% above the whole circuit at VCTRL 0 and
+at the mirror's output currents. At tt, with the core and mirror extracted (scratch runs
+``build/model_dev/tt``, against the sweep bench of the sign-off run), it ran 1.3% above the whole circuit at VCTRL 0 and
 7 to 8% above it at 0.75 and 1.5 V. The mirror's collectors load the loop: an AC run of the
 extracted mirror reads 8.6 fF at each follower output at 17 GHz, and 9 fF on each follower
 output alone moved the core by 2 to 3.5%. The core bench now keeps the mirror and feeds its
 inputs with the converter's currents. Holding vcas, vcasf and the driver's bias with ideal
 sources still left it 2.5% low at VCTRL 0, so the bias cell stays in the bench too; the
 core bench is the parent without its converter, and at tt it comes within 0.5% of the whole
-circuit (document *Behavioural model of Hyatune*, section 3).
+circuit (scratch run ``build/model_dev/tt/withbias``; document *Behavioural model of
+Hyatune*, section 3).
 
 21. Stepped sweep reading frequencies that had not settled
 ----------------------------------------------------------
 
-The sweep bench steps VCTRL every 2.5 ns. A single 0.15 to 0.30 V step at tt showed the
-frequency still rising 4 ns after the edge, so the sweep reads up to 2.2% low where the
-tuning is steepest (12.41 GHz at 0.30 V where a transient from the operating point gives
-12.68 GHz, and 13.21 against 13.50 GHz at 0.45 V). The control path takes about 4 ns to
+The sweep bench steps VCTRL every 2.5 ns. A single 0.15 to 0.30 V step of the whole
+circuit at tt, core and mirror extracted (scratch run ``build/model_dev/settle``), showed
+the frequency still rising 4 ns after the edge, so the sweep reads up to 2.2% low where the
+tuning is steepest (12.41 GHz at 0.30 V in the sign-off run's sweep bench, where the osc
+bench from the operating point gives 12.68 GHz, and 13.21 against 13.50 GHz at 0.45 V;
+osc scratch run ``build/model_dev/osc``). The control path takes about 4 ns to
 settle to 0.1% after a 0.15 V step. The monotonic row is not affected, because the lag
 only delays each rise, but the sweep's frequencies are not static values. The model bench's
 stepped transient of the whole circuit uses 5 ns steps and measures the last 1 ns of each;
@@ -268,7 +272,9 @@ the sweep bench was left at 2.5 ns to stay within the CI time.
 The model's first steering curve was a sum of two tanh terms about one half. Its fit went
 slightly negative below about 0.07 V and was clipped to zero there, which put a kink into
 the model's tuning gain (0.82 GHz/V up to 0.06 V, then 1.6 GHz/V) and left the largest
-error of the tt and ss_hot runs at VCTRL 0 (0.75% and 1.04%, model bench, scratch runs).
+error of the tt and ss_hot runs at VCTRL 0 (0.75% and 1.04%, model bench on the extracted
+core and mirror, scratch runs ``build/model_dev/sim_tt`` and ``sim_corners``).
 The share is now a logistic whose argument is a cubic in the control voltage. It stays
-within 0 and 1 without a clip, fits the tt sweep to 0.0034 of the tail against 0.0045, and
+within 0 and 1 without a clip, fits the tt sweep to 0.0034 of the tail against 0.0045
+(sign-off run), and
 the fit is refused if the share falls anywhere from -2.5 to 5 V.

@@ -97,13 +97,14 @@ levels read up to 2.2% low; both are in document *Design failures*, sections 20 
 ----------
 
 The model bench's figures and the fitted parameters at each corner are in the tables
-below, generated from the sign-off run named in the README (``make plots``).
+below, generated from the sign-off run named in the README (``make plots``), in which the
+core and the mirror are extracted.
 
 .. include:: model_figures.rst
 
 At every corner the model stays within the row's 3% of the transistor circuit, 0.66 to
 0.98% at worst. The largest difference is at VCTRL 0 at four corners, where the model runs
 0.66 to 0.85% below the whole circuit (at tt the core bench fed by the converter's currents
-runs 0.5% below it there), and at 0.45 V at ff_cold, where the steering bends fastest. The
+runs 0.5% below it there, scratch run ``build/model_dev/tt/withbias``), and at 0.45 V at ff_cold, where the steering bends fastest. The
 tail-ratio fault moves the model's figures as recorded in document *Crossed corners and
 long records*, section 6.

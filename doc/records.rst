@@ -105,7 +105,7 @@ defined imbalance rather than rely on round-off.
 ``make fault-model`` copies the project into ``build/fault_model``, applies the planted
 fault ``tests/faults/tail_ratio.patch`` (two of the four tail-A outputs moved onto tail
 B, so tail A copies its reference at 2:1), redraws the mirror and runs the model bench
-at tt on the copy and on the project itself. The model is refitted from the faulty
+at tt on the copy and on the project itself, each with its core and mirror extracted. The model is refitted from the faulty
 blocks, so it still follows the faulty transistors, and its own figures move with the
 fault.
 

@@ -50,7 +50,7 @@ The table gives every row of the specification. Figures come from `signoff run s
 | power | at most 90 mW | 58.1, 82.9 | tt only | extracted | met |
 | model_agreement | at most 3% | 0.71 | 0.98, ff_cold VCTRL 0.45 | model against extracted | met |
 
-Where the tt column has two values they are at VCTRL 0 and 1.5 V (three for ctrl_noise: 0, 0.75 and 1.5 V). The whole circuit covers 12.12 to 23.87 GHz at tt, and 10.24 to 18.81 GHz at ss_hot and 14.55 to 30.25 GHz at ff_cold, so 16 to 18 GHz lies inside the range at every corner. The sweep bench's largest step per 0.15 V is 2.78 GHz (ff_cold), its smallest output power over the range -6.75 dBm (ss_cold) and its smallest half swing 0.197 V (ff_cold); the driver tail carries 10.46 mA or more. The sweep bench reads each level 1.5 to 2.5 ns after its step, before the control path has settled, so its frequencies run up to 2.2% low where the tuning is steepest (document *Design failures*, section 21); the model bench's transistor sweep waits 4 ns and gives the settled curve of the datasheet. The Verilog-A model agrees with the transistors within 0.66 to 0.98% at every corner (model bench, document *Behavioural model of Hyatune*). The drawn cells' own configurations give core_fmin 15.47 GHz at ff_cold and core_fmax 21.20 GHz at ss_hot on the extracted core with bench currents, and a tail-mirror ratio of 3.92 to 4.15 on the extracted mirror, with zero DRC errors and an LVS match for both (document *Layout of the Hyatune core and mirror*).
+Where the tt column has two values they are at VCTRL 0 and 1.5 V (three for ctrl_noise: 0, 0.75 and 1.5 V). The whole circuit covers 12.12 to 23.87 GHz at tt, and 10.24 to 18.81 GHz at ss_hot and 14.55 to 30.25 GHz at ff_cold, so 16 to 18 GHz lies inside the range at every corner. The sweep bench's largest step per 0.15 V is 2.78 GHz (ff_cold), its smallest output power over the range -6.75 dBm (ss_cold) and its smallest half swing 0.197 V (ff_cold); the driver tail carries 10.46 mA or more. The sweep bench reads each level 1.5 to 2.5 ns after its step, before the control path has settled, so its frequencies run up to 2.2% low where the tuning is steepest (document *Design failures*, section 21); the model bench's transistor sweep waits 4 ns and gives the settled curve of the datasheet. The Verilog-A model agrees with the transistors, core and mirror extracted, within 0.66 to 0.98% at every corner (model bench of the same sign-off run, document *Behavioural model of Hyatune*). The drawn cells' own configurations give core_fmin 15.47 GHz at ff_cold and core_fmax 21.20 GHz at ss_hot on the extracted core with bench currents, and a tail-mirror ratio of 3.92 to 4.15 on the extracted mirror, with zero DRC errors and an LVS match for both (document *Layout of the Hyatune core and mirror*).
 
 The open rows are explained in `signoff/pending` and in the documents: the phase noise in *Phase-noise budget*, the control-path noise in *Control path of Hyatune*, section 6, and the start-up overshoot in *Design failures*, section 16. The records outside CI (crossed corners, mismatch spread, 10 mV sweep, constant IBIAS) are in *Crossed corners and long records*.
 
