@@ -93,6 +93,12 @@ def split_vi_supply(line):
     return " ".join(words)
 
 
+def imbalance_current(corner, sweep):
+    """Current into a collector that stands for 1 mV at the pair input, gm from the tail at 0 V."""
+    tail = float(sweep.tail_a[0] + sweep.tail_b[0])
+    return IMBALANCE_V * tail / (2 * BOLTZMANN_Q * corner.kelvin)
+
+
 def head(corner, title):
     return (f"* {title}\n.include \"{corner.header}\"\n.include \"{corner.netlist}\"\n"
             ".options method=gear reltol=1e-4\n")
@@ -185,8 +191,6 @@ def core_run(corner, sweep):
     feeds = "\n".join(f"i{net} 0 {net} "
                       f"{staircase(edges, np.interp(levels, sweep.vctrl, sweep.feeds[INPUTS.index(net)]))}"
                       for net in FEEDS)
-    tail = float(sweep.tail_a[0] + sweep.tail_b[0])
-    imbalance = IMBALANCE_V * tail / (2 * BOLTZMANN_Q * (corner.kelvin))
     subckt, pins = parent_variant("hyatune_oscillator", ("hyatune_vi",), ports)
     deck = head(corner, "core, mirror, bias and driver with the converter's currents") + subckt + f"""
 vcc    vcc   0 {{vdd}}
@@ -202,7 +206,7 @@ con    outn  0 20f
 {feeds}
 
 * imbalance, 1 mV at the pair input, stepped on at t = 0
-iimb   vcc xosc.colp pwl(0 0 10p {imbalance:.6g})
+iimb   vcc xosc.colp pwl(0 0 10p {imbalance_current(corner, sweep):.6g})
 """ + pnoise.control("op", *(f"let hold_{net} = v({net})" for net in HELD),
                      *(f"print hold_{net}" for net in HELD),
                      f"tran 0.25p {stop:.6g} 0 {MAX_STEP}", "linearize v(outp) v(outn) i(vcc)",
@@ -225,29 +229,14 @@ iimb   vcc xosc.colp pwl(0 0 10p {imbalance:.6g})
 
 
 # ------------------------------------------------------------------ whole circuit
-def circuit_run(corner):
+def circuit_run(corner, sweep):
     """The whole transistor circuit, VCTRL stepped through 1 kOhm."""
     levels = np.linspace(0.0, VCTRL_MAX, CIRCUIT_LEVELS)
     edges = [CIRCUIT_FIRST + index * CIRCUIT_STEP for index in range(CIRCUIT_LEVELS - 1)]
     stop = edges[-1] + CIRCUIT_STEP
-    tail = float(SWEEP.tail_a[0] + SWEEP.tail_b[0])
-    imbalance = IMBALANCE_V * tail / (2 * BOLTZMANN_Q * corner.kelvin)
-    deck = head(corner, "whole circuit, VCTRL stepped") + f"""
-.include "{ROOT / 'cells' / 'hyatune.sp'}"
-vcc    vcc   0 {{vdd}}
-vctl   ctl   0 {staircase(edges, levels)}
-rctl   ctl   vctrl 1k
-bibias 0 ibias i = 100u*(temper+273.15)/300.15
-xdut   vcc 0 vctrl ibias outp outn hyatune
-rop    outp  vcc 50
-ron    outn  vcc 50
-cop    outp  0 20f
-con    outn  0 20f
-
-* imbalance, 1 mV at the pair input, stepped on at t = 0
-iimb   vcc xdut.colp pwl(0 0 10p {imbalance:.6g})
-""" + pnoise.control(f"tran 0.25p {stop:.6g} 0 {MAX_STEP}", "linearize v(outp) v(outn)",
-                     "wrdata circuit.txt v(outp) v(outn)")
+    deck = pnoise.circuit(corner, "whole circuit, VCTRL stepped", 0.0, {"colp": imbalance_current(corner, sweep)},
+                          control=staircase(edges, levels)) + pnoise.control(
+        f"tran 0.25p {stop:.6g} 0 {MAX_STEP}", "linearize v(outp) v(outn)", "wrdata circuit.txt v(outp) v(outn)")
     pnoise.run(deck, corner.folder / "circuit", ["circuit.txt"])
     time, (outp, outn) = readers.read_wrdata(corner.folder / "circuit" / "circuit.txt", 2)
     return levels, model_fit.step_frequencies(time, outp, outn, edges + [stop], WINDOW)
@@ -295,7 +284,6 @@ def corner_vdd():
 
 # ------------------------------------------------------------------ main
 def main():
-    global SWEEP
     corner = pnoise.corner_from_environment()
     vdd = corner_vdd()
 
@@ -304,19 +292,19 @@ def main():
              "fbp": 0.55 * vdd, "fbn": 0.55 * vdd}
     first = control_sweep(corner, guess, "control_guess")
     levels, freqs, dc, ac, current, holds = core_run(corner, first)
-    SWEEP = control_sweep(corner, holds, "control")
+    sweep = control_sweep(corner, holds, "control")
     say("control and core done")
 
     # fit
     params = {}
-    steering, steering_error = model_fit.fit_steering(SWEEP)
+    steering, steering_error = model_fit.fit_steering(sweep)
     params |= steering
-    follower, follower_error = model_fit.fit_follower(SWEEP)
+    follower, follower_error = model_fit.fit_follower(sweep)
     params |= follower
     core, core_residual = model_fit.fit_core(levels, freqs, params)
     params |= core
     params |= model_fit.fit_output(levels, dc, ac)
-    vi_current = np.interp(levels, SWEEP.vctrl, SWEEP.supply)
+    vi_current = np.interp(levels, sweep.vctrl, sweep.supply)
     params |= model_fit.fit_supply(levels, current + vi_current - 2 * dc)
     params |= control_port(corner, holds)
     params["r_term"] = TERM_OHM
@@ -324,8 +312,8 @@ def main():
     # model's own run, then the transistors
     fine, fine_freqs = model_run(corner, params)
     gain, v17 = model_fit.gain_at(fine, fine_freqs, TARGET_HZ)
-    params["vn_ctrl"] = control_noise(corner, holds, SWEEP, params, v17)
-    circuit_levels, circuit_freqs = circuit_run(corner)
+    params["vn_ctrl"] = control_noise(corner, holds, sweep, params, v17)
+    circuit_levels, circuit_freqs = circuit_run(corner, sweep)
     model_freqs = np.interp(circuit_levels, fine, fine_freqs)
     error = model_fit.largest_error_pct(model_freqs, circuit_freqs)
 

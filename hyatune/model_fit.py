@@ -172,4 +172,8 @@ def gain_at(vctrl, freqs, target):
 
 
 def instance_parameters(params):
-    return " ".join(f"{name}={value:.6g}" for name, value in params.items() if math.isfinite(value))
+    """The model's instance line; a parameter that is not finite stops the bench."""
+    bad = [name for name, value in params.items() if not math.isfinite(value)]
+    if bad:
+        raise FitFailed(f"parameters not finite: {', '.join(bad)}")
+    return " ".join(f"{name}={value:.6g}" for name, value in params.items())

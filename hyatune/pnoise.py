@@ -61,11 +61,12 @@ def corner_from_environment():
 
 
 # ------------------------------------------------------------------ decks
-def circuit(corner, title, vctrl, imbalance):
+def circuit(corner, title, vctrl, imbalance, control="{vctrl}"):
     """The whole oscillator at one control voltage, with its bench loads and the stepped imbalance.
 
     imbalance maps each pair-input net of the parent to the bench current (A) that moves it by
-    1 mV at the operating point; the currents are stepped on at t = 0.
+    1 mV at the operating point; the currents are stepped on at t = 0. control is the value of
+    the source behind the 1 kOhm, a PWL for a stepped run.
     """
     steps = "".join(f"iimb{index} 0 xdut.{net} pwl(0 0 10p {current:.6g})\n"
                     for index, (net, current) in enumerate(sorted(imbalance.items())))
@@ -78,7 +79,7 @@ def circuit(corner, title, vctrl, imbalance):
 
 * supply, control and bias
 vcc    vcc    0      {{vdd}}
-vctl   vsource 0     {{vctrl}}
+vctl   vsource 0     {control}
 rctl   vsource vctrl 1k
 bibias 0      ibias  i = 100u*(temper+273.15)/300.15
 

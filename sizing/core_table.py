@@ -156,8 +156,6 @@ def main():
     parser.add_argument("--out", default="build/sizing/core")
     parser.add_argument("--doc", help="also write the tables as reStructuredText here")
     parser.add_argument("--view", default="schematic", help="what the core netlist is, for the document")
-    parser.add_argument("--keep", action="store_true",
-                        help="keep the rows of other corners from the table already in --out")
     args = parser.parse_args()
 
     scale = {"tail": args.tail, "floor": args.floor, "span": args.span}
@@ -166,12 +164,6 @@ def main():
         rows = list(pool.map(point, jobs))
 
     out = pathlib.Path(args.out)
-    if args.keep and (out / "core_table.csv").exists():
-        with open(out / "core_table.csv", newline="") as handle:
-            kept = [row for row in csv.DictReader(handle) if row["corner"] not in args.corners]
-        rows = kept + rows
-        order = list(kit.CORNERS)
-        rows.sort(key=lambda row: order.index(row["corner"]))
     with open(out / "core_table.csv", "w", newline="") as handle:
         writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
         writer.writeheader()

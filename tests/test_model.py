@@ -120,3 +120,8 @@ def test_gain_at_17_ghz_and_error():
         model_fit.gain_at(vctrl, freqs, 30e9)
     with pytest.raises(measure.BadInput):
         model_fit.largest_error_pct([1.0], [1.0, 2.0])
+
+
+def test_parameter_that_is_not_finite_stops_the_instance_line():
+    with pytest.raises(model_fit.FitFailed, match="c_1"):
+        model_fit.instance_parameters(KNOWN | {"c_1": float("nan")})
