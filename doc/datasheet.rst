@@ -24,7 +24,7 @@ The pins of ``hyatune`` are listed in the table below.
    VCC, supply, "2.5 V, 2.375 to 2.625 V"
    GND, supply, ground
    VCTRL, input, "control voltage, 0 to 1.5 V, driven through 1 kOhm; MOS gate input of 0.4 to 0.8 pF"
-   IBIAS, input, "bias current into the pin, 100 uA at 27 C, proportional to absolute temperature"
+   IBIAS, input, "bias current into the pin, 100 uA at 27 C, proportional to absolute temperature; applied with or before VCC and kept on while VCC is on"
    OUTP, output, "open collector with 50 Ohm to VCC on chip, for a 50 Ohm load to VCC off chip"
    OUTN, output, "as OUTP, in antiphase"
 
@@ -45,6 +45,9 @@ sign-off. The typical corner is tt, 2.5 V, 27 C.
 
 Each output is loaded by 50 Ohm to VCC and 20 fF of pad. The 1 kOhm control source and
 the PTAT bias current are part of every bench.
+IBIAS must be present whenever VCC is on. With VCC on and IBIAS absent, transistors of
+the bias cell, the follower sinks and the driver tail exceed the 1.5 V collector-emitter
+limit.
 
 4. Electrical characteristics
 -----------------------------
@@ -64,9 +67,9 @@ row at tt alone, as the specification names them.
 
 Three rows are missed and stay open in ``signoff/pending`` with their analysis:
 phase_noise (document *Phase-noise budget*, five recorded attempts), ctrl_noise (document
-*Control path of Hyatune*, section 6, three attempts) and vce_max, which is exceeded only
-during the supply ramp (document *Design failures*, section 16). The stretch row
-phase_noise_stretch is printed and gates nothing.
+*Control path of Hyatune*, section 6, three attempts) and vce_max, which with IBIAS
+present is exceeded only during the supply ramp (document *Design failures*, section 16).
+The stretch row phase_noise_stretch is printed and gates nothing.
 
 5. Curves
 ---------

@@ -217,6 +217,12 @@ The minor findings of both plans are kept below with the present state.
      - Holding the idle pair's followers at the floor steepened the curve.
      - Not adopted; all four followers rise together.
      - ``sweep``.
+   * - u7
+     - Built design, VCC on, IBIAS absent: bias-cell, follower-sink and driver-tail
+       npn13G2 exceed 1.5 V collector-emitter.
+     - IBIAS required whenever VCC is on (*Hyatune datasheet*, sections 2 and 3); no
+       circuit change.
+     - None; every bench applies IBIAS with VCC.
 
 The project's own review of the first cut (S1, the span set by rppd rather than PTAT)
 no longer applies: the tail total is PTAT, and the span's own spread is measured by

@@ -25,7 +25,7 @@ The cells are listed in the table below.
 | hyatune_bias | cells/hyatune_bias.sp | IBIAS reference, PTAT and flat lines, floor, driver bias, vcas and vcasf | schematic |
 | hyatune | cells/hyatune.sp | top level, both loops closed, cascode collectors joined to the loads, supply bypass | schematic |
 
-The ports of `hyatune` are VCC, GND, VCTRL (0 to 1.5 V through 1 kOhm), IBIAS (100 uA at 27 C, PTAT, into the pin), OUTP and OUTN (collectors with 50 Ohm on chip, seeing 50 Ohm off chip and 20 fF of pad).
+The ports of `hyatune` are VCC, GND, VCTRL (0 to 1.5 V through 1 kOhm), IBIAS (100 uA at 27 C, PTAT, into the pin, present whenever VCC is on), OUTP and OUTN (collectors with 50 Ohm on chip, seeing 50 Ohm off chip and 20 fF of pad).
 
 ## 2. Results
 
