@@ -218,7 +218,7 @@ The minor findings of both plans are kept below with the present state.
      - Not adopted; all four followers rise together.
      - ``sweep``.
    * - u7
-     - Built design, VCC on, IBIAS absent: bias-cell, follower-sink and driver-tail
+     - DC operating point, VCC on, IBIAS 0: bias-cell, follower-sink and driver-tail
        npn13G2 exceed 1.5 V collector-emitter.
      - IBIAS required whenever VCC is on (*Hyatune datasheet*, sections 2 and 3); no
        circuit change.
